@@ -1,0 +1,41 @@
+# gimtherm
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all setup test pytest signoff conversion bench pending clean
+
+all: test
+
+# Python packages the measurement code and its tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+pytest: setup
+	$(PYTHON) -m pytest -v tests
+
+# every configuration in signoff/, then the open items
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending =="
+	@cat signoff/pending
+
+test: pytest signoff pending
+
+# one transistor-level conversion at 27 C
+conversion:
+	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner $(CORNER)
+
+# any bench at one corner: make bench BENCH=startup CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim signoff/gimtherm.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,103 @@
+* strobe timing
+.option method=gear reltol=1e-4 noopiter
+
+* supplies
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vddd}
+
+* clock and run at 1.2 V through 1 kohm, run a few ns after the third rising edge
+Vclk clk_src 0 PULSE(0 {vddd} 100n 1n 1n 499n 1000n)
+Rclk clk_src clk 1k
+Vrun run_src 0 PWL(0 0 2103n 0 2104n {vddd})
+Rrun run_src run 1k
+
+* level shifters and phase generator
+Xls_clk vdda vddd 0 clk clk_hv clk_hv_b ls_up
+Xls_run vdda vddd 0 run run_hv run_hv_b ls_up
+Xgen vdda 0 clk_hv run_hv p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe phase_gen
+
+* switch gate loads, about 100 fF a phase
+XLp1 0 p1 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp1e 0 p1e 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp2 0 p2 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp2e 0 p2e 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp1_b vdda p1_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp1e_b vdda p1e_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp2_b vdda p2_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp2e_b vdda p2e_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+
+* strobe load until the comparator is placed here, about 50 fF
+XLstrobe_n 0 strobe 0 0 sg13_hv_nmos w=6.5u l=2u ng=1 as=1.95p ad=1.95p ps=13.6u pd=13.6u
+
+.control
+save v(vdda) v(clk_hv) v(run_hv) v(p1) v(p1e) v(p2) v(p2e) v(strobe) i(Vdda)
+tran 0.1n 6400n
+
+* find the mid-rail threshold
+meas tran supply find v(vdda) at=10n > /dev/null
+let half = supply/2
+echo "progress: transient done, checking edges"
+
+* count strobe pulses while run is low and over the whole run
+let high = v(strobe) gt half
+let n = length(high)
+let step = high[1,n-1] - high[0,n-2]
+let tstep = time[1,n-1]
+let rises = step gt 0.5
+let strobes_while_run_low = mean(rises*(tstep lt 2400n))*length(rises)
+let strobe_count = mean(rises)*length(rises)
+
+* strobe after p2e at each rising edge with run held high
+let strobe_delay_ns = 1e3
+let strobe_width_ns = 1e3
+let p2_delay_ns = 1e3
+let p1e_after_strobe_ns = 1e3
+let k = 3
+while k < 7
+  let edge = 100n + k*1u - 20n
+  meas tran t_p2e when v(p2e)=$&half fall=1 td=$&edge > /dev/null
+  meas tran t_p2 when v(p2)=$&half fall=1 td=$&edge > /dev/null
+  meas tran t_rise when v(strobe)=$&half rise=1 td=$&edge > /dev/null
+  meas tran t_fall when v(strobe)=$&half fall=1 td=$&edge > /dev/null
+  meas tran t_p1e when v(p1e)=$&half rise=1 td=$&edge > /dev/null
+  if t_rise - t_p2e < strobe_delay_ns*1e-9
+    let strobe_delay_ns = (t_rise - t_p2e)*1e9
+  end
+  if t_fall - t_rise < strobe_width_ns*1e-9
+    let strobe_width_ns = (t_fall - t_rise)*1e9
+  end
+  if t_p2 - t_p2e < p2_delay_ns*1e-9
+    let p2_delay_ns = (t_p2 - t_p2e)*1e9
+  end
+  if t_p1e - t_fall < p1e_after_strobe_ns*1e-9
+    let p1e_after_strobe_ns = (t_p1e - t_fall)*1e9
+  end
+  let k = k + 1
+end
+
+* non-overlap at every edge
+let gap_ns = 1e3
+let k = 0
+while k < 6
+  let edge = 100n + k*1u - 20n
+  meas tran t_p2 when v(p2)=$&half fall=1 td=$&edge > /dev/null
+  meas tran t_p1 when v(p1)=$&half rise=1 td=$&edge > /dev/null
+  if t_p1 - t_p2 < gap_ns*1e-9
+    let gap_ns = (t_p1 - t_p2)*1e9
+  end
+  let edge = 600n + k*1u - 20n
+  meas tran t_p1 when v(p1)=$&half fall=1 td=$&edge > /dev/null
+  meas tran t_p2 when v(p2)=$&half rise=1 td=$&edge > /dev/null
+  if t_p2 - t_p1 < gap_ns*1e-9
+    let gap_ns = (t_p2 - t_p1)*1e9
+  end
+  let k = k + 1
+end
+
+* average vdda current of both level shifters and the phase generator
+meas tran supply_avg avg i(Vdda) from=1100n to=6100n > /dev/null
+let supply_current_ua = -supply_avg*1e6
+
+print strobe_delay_ns gap_ns strobes_while_run_low strobe_count strobe_width_ns p2_delay_ns p1e_after_strobe_ns supply_current_ua
+.endc
+.end

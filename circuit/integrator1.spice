@@ -1,0 +1,113 @@
+* integrator1
+.subckt integrator1 vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b run run_b ibias out
+Xcore vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b run run_b ibias out out sum inn integrator1_core
+.ends integrator1
+
+* The ota output (drive), summing node and inverting input are ports of the core so
+* that the stability testbench can open the loop and bias the floating nodes.
+.subckt integrator1_core vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b run run_b ibias out drive sum inn
+
+* amplifier
+Xota vdda vss vcm inn drive ibias ota
+
+* capacitors, plus pin towards the summing node
+XCS1 bot top cap_cmim w=25.75u l=25.75u
+* 1 pF unit
+XCF1A sum fb cap_cmim w=25.75u l=25.75u
+XCF1B sum fb cap_cmim w=25.75u l=25.75u
+* Cf1 of two Cs1 units
+XCAZA inn sum cap_cmim w=25.75u l=25.75u
+XCAZB inn sum cap_cmim w=25.75u l=25.75u
+* 2 pF holds the stored offset against switch charge and leakage
+
+* steer top plate by bit
+XNV1 nvx p1 vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNV2 nvx bit_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNV3 nvx p1 nvxs vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNV4 nvxs bit_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XIV1 gvx nvx vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XIV2 gvx nvx vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* minimum static gates, timing is set by the phases
+
+XNB1 nvbe p2 vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNB2 nvbe bit vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNB3 nvbe p2 nvbes vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNB4 nvbes bit vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XIB1 gvbe nvbe vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XIB2 gvbe nvbe vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+XNA1 na p2 vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNA2 na bit_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNA3 na p2 nas vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNA4 nas bit_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNC1 nc p1 vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNC2 nc bit vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNC3 nc p1 ncs vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNC4 ncs bit vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNG1 gvss na vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNG2 gvss nc vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNG3 gvss na ngs vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XNG4 ngs nc vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* top plate switches
+XSVX top gvx vx vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XSGN top gvss vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XSBE top gvbe vbe vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+* nmos alone is enough below 0.8 V, and its charge lands on a floating plate
+
+* bottom plate to vcm on p1e
+XS1N bot p1e vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XS1P bot p1e_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XD1N bot p1e_b bot vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XD1P bot p1e bot vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* small, equal n and p at vcm so that their charges cancel; half-size dummies
+
+* bottom plate to summing node on p2e
+XS2N bot p2e sum vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XS2P bot p2e_b sum vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XD2N sum p2e_b sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XD2P sum p2e sum vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XD3N bot p2e_b bot vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XD3P bot p2e bot vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+
+* run delays
+XR1P rd1 run_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR1N rd1 run_b vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XR2P rd2 rd1 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR2N rd2 rd1 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XR3P rd3 rd2 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR3N rd3 rd2 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XR4P rd4 rd3 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR4N rd4 rd3 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XR5P rd5 rd4 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XR5N rd5 rd4 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* long weak inverters give a few ns a stage
+
+* offset storage while run is low
+XSZN out run_b inn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSZP out run inn vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XDZN inn run inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XDZP inn run_b inn vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* opens on run itself, before the summing node lets go of vcm
+
+* summing node and feedback plate to vcm while run is low
+XSSN sum rd2 vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSSP sum rd3 vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XDSN sum rd3 sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XDSP sum rd2 sum vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XSFN fb rd2 vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSFP fb rd3 vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+
+* feedback plate to output while run is high
+XSON out rd5 fb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XSOP out rd4 fb vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+* wide for a low resistance in the feedback path; its charge only meets the driven output
+
+* wire estimates
+Cw_top top vss 5f
+Cw_bot bot vss 3f
+Cw_sum sum vss 3f
+Cw_fb fb vss 3f
+Cw_out out vss 10f
+Cw_vcm vcm vss 10f
+.ends integrator1_core
