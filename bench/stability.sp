@@ -196,6 +196,8 @@ let ix2 = i(v.xibare.vi)
 let loop = -1/(1-1/(2*(ix1*vx2-vx1*ix2)+vx1+ix2))
 let mag = db(loop)
 meas ac dc_gain_db find mag at=10
-meas ac ota_ugf find mag when mag=0
+meas ac ota_ugf_hz when mag=0
+let ota_ugf_mhz = ota_ugf_hz/1e6
+print ota_ugf_mhz
 .endc
 .end

@@ -2,3 +2,91 @@ Design log
 ==========
 
 Each entry records a design failure met while the circuit was built, with its cause and the fix.
+
+Start-up at ss_cold stopped on a time step too small, and ready glitched
+------------------------------------------------------------------------
+
+*Failure.* The startup bench at ss_cold (3.0 V, -20 °C, schematic) ended with ngspice's "timestep
+too small" while vdda ramped, and in the runs that finished ready pulsed high before the core had
+its current.
+
+*Cause.* The detector's fixed sink was a long NMOS stack whose gates took their drive from enable.
+While enable came up through the level shifter the sink was not yet defined, so the sense node could
+follow the mirror copy up, and the stack's near-zero current gave the solver a stiff node.
+
+*Fix.* The stack gates sit on vdda, so the sink is defined as soon as vdda is, and a small
+enable-gated NMOS in series switches it. The detector's clear transistor holds sense low while
+disabled.
+
+ready rose at vdda of about 1.0 V
+--------------------------------
+
+*Failure.* On the vdda ramp of the startup bench, ready rose while vdda was near 1.0 V, far below the
+point where the cascoded mirror and the front end have their headroom, so ready announced a core that
+could not yet hold its current.
+
+*Cause.* The detector only compared the mirror copy against the sink. With vdda low the copy PMOS ran
+in triode and its current still beat the 0.8 µA sink.
+
+*Fix.* A headroom PMOS (XMPH) in series with the copy, its gate on the cascode bias, conducts only
+once vdda exceeds the cascode bias by a threshold, so sense cannot rise before the mirror is in
+saturation.
+
+VX crossed VBE near 131.7 °C instead of 140 °C
+-----------------------------------------------
+
+*Failure.* With RX at 14 units the front end's VX crossed the simulated npn13G2 VBE at 131.7 °C
+(operating-point sweep of the front end at tt).
+
+*Cause.* RX had been sized from the textbook VBE slope, not from the simulated card, whose VBE at
+140 °C is extrapolated beyond its 125 °C range and runs lower.
+
+*Fix.* RX is 13 units in series with a parallel pair, 13.5 units, which moves the crossing to 140 °C
+in the same sweep.
+
+The latch preset of the conversion bench had no effect
+-------------------------------------------------------
+
+*Failure.* The first conversion deck started from the unpowered circuit and ramped the supplies, so the
+.ic on the SR latch was set before the latch had a supply and was lost in the ramp: the runs with the
+latch preset to 0 and to 1 were the same run, and the density_latch_preset row tested nothing.
+
+*Cause.* The powered operating point has a zero-current state that the first deck had avoided by
+starting unpowered.
+
+*Fix.* The deck holds constant supplies and starts from the awake operating point with run low, which
+converges with the start-up and has the PTAT current on. The preset is applied there: with the latch
+preset to 1 the bit output starts at 1.2 V and run low clears it within about 21 ns, before cycle 1.
+The wake itself is the startup bench's.
+
+The conversion transient stopped with "timestep too small"
+----------------------------------------------------------
+
+*Failure.* Every transient of the whole circuit at tt stopped between 1 µs and 61 µs of the 130 µs
+conversion with ngspice's "timestep too small", most often naming npn13G2 Q1 of ptat_core, at other
+times the node vdda or the node clk. The stops fell on the start of a clock edge or 5, 14 or 23 ns
+after it, where phase_gen and the comparator switch.
+
+*Cause.* Not found. The runs that were made, each from the same operating point, and what they
+showed:
+
+- reltol 1e-2, 3e-3, 1e-3 and 1e-4, trtol 1 and 3, chgtol 1e-13 to 1e-18, abstol and vntol relaxed,
+  gmin 1e-9 to 1e-15, rshunt 1e12, itl4 50 and 100, bypass off, node damping on, KLU instead of
+  Sparse, a smaller pivrel, trapezoidal and backward-Euler integration, tmax 2 to 10 ns: each moved
+  the stop to another edge, and none of the runs that ended passed 130 µs (two backward-Euler runs
+  were stopped unfinished after 12 minutes). Tighter tolerances stopped later (trtol 1 at 61 µs),
+  looser ones sooner (reltol 1e-2 at 2 µs). The clock edge at 36 µs stopped many of them, among
+  them node damping with trtol 1 for clock edges shifted by 0, 0.25 and 0.5 ns.
+- The stop is not Q1's: listing Q1 after the Q2 units made ngspice name Q2a, and with the core and
+  front end replaced by sources (no npn13G2 at all) the run stopped at 16 µs on the node vdda.
+- Changing one block (wire estimates on the comparator's inner nodes, linear capacitors in place of
+  the MOS gate loads, series devices in place of the 50 µm channels, 2 fF on the stack nodes, a
+  separate supply for the core, 1 mΩ supply resistance, a buffered clock) moved the stop as well;
+  some single runs passed 40 µs, and the same change with the clock shifted by 0.25 to 0.75 ns failed.
+
+*Fix.* The conversion bench (bench/conversion.py) runs the transient in segments. When a segment
+stops, the next one starts from the last quiet moment before the stop (clock low, 400 ns into the
+integrate phase, no edge), with every node voltage of that moment as its initial condition and the
+clock and run sources shifted to the same time. Where the two segments overlap, the bench compares
+v1 and v2 and prints the largest difference as restart_mismatch_mv. The cause stays open for the
+next work on the circuit.

@@ -1,0 +1,72 @@
+gimtherm
+========
+
+gimtherm is a duty-cycled BJT temperature-to-digital converter for an image-sensor chip on IHP
+SG13G2. A PTAT core of npn13G2 transistors at a 1:10 emitter ratio, a bipolar front end, a
+second-order incremental delta-sigma modulator (two switched-capacitor integrators with
+folded-cascode OTAs and a StrongARM comparator) and level shifters into the 1.2 V sg13g2_stdcell
+domain weigh a PTAT voltage VX against a falling VBE. The bitstream density over one conversion of
+128 clock cycles is
+
+    mu = VX / (VX + VBE)
+
+and a cascade of two counters turns the 128 bits into D = 0 to 8256, mu = D / 8256. VX equals VBE at
+140 °C. The analog side runs from vdda (3.0 to 3.6 V) with sg13_hv devices, wakes in microseconds
+and sleeps with every branch off.
+
+This first cut holds the whole analog circuit at transistor level (schematic, not drawn). The
+sequencer and decimator, the real-number model, the layout and the flow are not built yet; until the
+logic lands the benches drive clk, enable and run as 1.2 V signals through 1 kΩ with 1 ns edges, and
+the measurement code (measure/) decimates the recorded bit the way the counter cascade will.
+
+Block diagram
+-------------
+
+::
+
+              e2, vx, vbe (currents)   vx, vbe          v1            v2 (+k·v1)
+   enable --> ptat_core -----------> bjt_frontend --> integrator1 --> integrator2 --> comparator
+     ^          | ready, ibias_ota1, ibias_ota2 ----------^---------------^             | bit (3.3 V)
+     |          v                                                                       v
+   ls_up <-- sequencer and decimator (1.2 V, not built) <-- ls_down (ready, bit) <------+
+   clk, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered input switches
+
+One block a file in circuit/: ptat_core, bjt_frontend, ota, integrator1, integrator2, comparator,
+phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog.
+
+Results
+-------
+
+RESULTS
+
+Commands
+--------
+
+The project needs the sign-off command ``signoff``, which is installed on the machine, with ngspice
+and the ihp-sg13g2 kit under ``PDK_ROOT``. ``signoff run`` judges every row of the specification;
+only its last line ``SIGNOFF PASS`` is signed off. Today it ends ``SIGNOFF OPEN``: what is not met
+or not built yet stands in ``signoff/pending``, which CI prints.
+
+One transistor-level conversion at 27 °C (tt, 3.3 V), printing VX, VBE, the ratio, D, mu and the
+density error::
+
+    make conversion
+
+The tests: pytest on the measurement code, ``signoff run`` on each configuration in ``signoff/``,
+then the pending list. ``.ci/run`` calls this::
+
+    make test
+
+Any other bench at one corner: ``make bench BENCH=startup CORNER=ss_cold``.
+
+TIMES
+
+Layout of the project
+---------------------
+
+- circuit/: one SPICE subcircuit a file, the reason for each size beside the device
+- bench/: ngspice decks, one for each transistor row and for the project's own rows
+- measure/: Python measurement package (bit capture, counter cascade, density error, currents)
+- signoff/: the configuration, the copy of the specification's limits, and the pending list
+- doc/: design_review.rst (faults found in the plan and what covers them), design_log.rst
+- tests/: pytest for the measurement code
