@@ -210,7 +210,7 @@ def segment(env, index, start, nodes, state, variant):
     code, log = ngspice(env, f"segment{index}", deck(env, body, control, variant))
     path = os.path.join(env["SIGNOFF_DIR"], f"segment{index}.raw")
     if not os.path.isfile(path):
-        raise BenchError(f"segment {index} wrote no record: {last_error(log)}")
+        return None, [], f"no record: {last_error(log)}"
     names, rows = read_raw(path)
     if not rows:
         return names, [], last_error(log)
@@ -277,7 +277,8 @@ def convert(env):
     variant_index, worst, restarts = 0, 0.0, 0
     previous = None
     for index in range(MAX_SEGMENTS):
-        names, rows, stopped = segment(env, index, start, nodes, state, VARIANTS[variant_index])
+        found, rows, stopped = segment(env, index, start, nodes, state, VARIANTS[variant_index])
+        names = found or names
         if previous is not None and rows:
             worst = max(worst, mismatch(names, previous[0], rows, previous[1] - MARGIN))
         if stopped is None:

@@ -59,6 +59,14 @@ then the pending list. ``.ci/run`` calls this::
 
 Any other bench at one corner: ``make bench BENCH=startup CORNER=ss_cold``.
 
+ngspice stops the transient of the whole circuit with "timestep too small" every few tens of
+microseconds, at a clock or phase edge (the runs that looked for the cause are in
+doc/design_log.rst). The conversion bench, ``bench/conversion.py``, therefore runs the 130 µs in
+segments: a segment that stops is followed by one that starts from the last quiet moment before the
+stop, with every node voltage of that moment as its initial condition. It prints how many restarts
+it made and the largest difference of v1 and v2 between two segments where both ran
+(``restart_mismatch_mv``).
+
 TIMES
 
 Layout of the project
