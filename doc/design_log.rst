@@ -90,3 +90,17 @@ integrate phase, no edge), with every node voltage of that moment as its initial
 clock and run sources shifted to the same time. Where the two segments overlap, the bench compares
 v1 and v2 and prints the largest difference as restart_mismatch_mv. The cause stays open for the
 next work on the circuit.
+
+The operating point of the mismatch samples fails
+-------------------------------------------------
+
+*Failure.* In the full sign-off run, the conversion bench found no operating point for four of the
+five mismatch samples at tt: gmin stepping, source stepping and the transient operating point all
+failed, ngspice reported singular matrices at the internal emitters of the all-vss dummy npn13G2
+of bjt_frontend, and the comparator's set_n came out as nan. The fifth sample converted.
+
+*Cause.* Not found yet. The singular-matrix warnings name internal nodes of the dummies, whose
+terminals all sit on vss, in both ptat_core and bjt_frontend; they are the first lead, for this
+failure and for the stops of the transient above.
+
+*Fix.* None yet. density_mismatch stays in signoff/pending.
