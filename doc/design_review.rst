@@ -36,7 +36,8 @@ that covers it, or says plainly that it has not been run yet.
      - high
      - Complementary switches with half-size dummies, bottom-plate switch opened first at vcm,
        0.1 fC budgeted.
-     - ``error_charge_integrator1`` row (errcharge bench, inputs grounded, bit fixed) at every corner
+     - ``error_charge_integrator1`` row (errcharge bench, inputs grounded, bit fixed) at every corner;
+       met at tt and ss_cold, missed at ff_hot (-0.263 fC) and listed in signoff/pending
    * - R4
      - A strobe at the rising clk edge could change the bit, or kick v1 through the feed-forward
        pair, before p2e opened, about 0.26 % of mu at -20 °C.
@@ -50,7 +51,8 @@ that covers it, or says plainly that it has not been run yet.
      - medium
      - integrator2 stores its offset or keeps it under 2 mV at 3σ, and both resets leave v1 and v2
        at vcm.
-     - ``density_mismatch`` row (five samples). The model sweep over the offset is not run yet.
+     - ``density_mismatch`` row (five samples): four samples find no operating point, so the row is
+       listed in signoff/pending. The model sweep over the offset is not run yet.
    * - R6
      - With vddd absent the ls_up latches have both pull-downs off, so enable and enable_b can both be
        high and the core is undefined.

@@ -22,14 +22,14 @@ the measurement code (measure/) decimates the recorded bit the way the counter c
 Block diagram
 -------------
 
-::
-
+```
               e2, vx, vbe (currents)   vx, vbe          v1            v2 (+k·v1)
    enable --> ptat_core -----------> bjt_frontend --> integrator1 --> integrator2 --> comparator
      ^          | ready, ibias_ota1, ibias_ota2 ----------^---------------^             | bit (3.3 V)
      |          v                                                                       v
    ls_up <-- sequencer and decimator (1.2 V, not built) <-- ls_down (ready, bit) <------+
    clk, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered input switches
+```
 
 One block a file in circuit/: ptat_core, bjt_frontend, ota, integrator1, integrator2, comparator,
 phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog.
@@ -37,7 +37,31 @@ phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog.
 Results
 -------
 
-RESULTS
+Every figure below is from the schematic (transistor level, the kit's models, ngspice), made by one
+whole ``signoff run signoff/gimtherm.toml`` on 2026-12-25 (its report is
+build/signoff/gimtherm/report.json; CI repeats the run). Corners: tt is 3.3 V and 27 °C, ss_cold
+3.0 V and -20 °C, ff_hot 3.6 V and 140 °C.
+
+| Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| density_typical (conversion) | ≤ 0.2 % | 0.036 % | | | met |
+| density (conversion) | ≤ 0.2 % | 0.036 % | 0.026 % | 0.086 % | met |
+| density_latch_preset, preset 0 / 1 (conversion, own row) | ≤ 0.2 % | 0.036 % / 0.036 % | 0.026 % / SS2 | | SS1 |
+| density_mismatch, 5 samples at tt (conversion) | ≤ 0.2 % | 0.034 % in sample 5; no operating point in samples 1 to 4 | | | pending |
+| supply_current (conversion) | ≤ 120 µA, tt | 98.7 µA | (75.8 µA) | (148 µA) | met |
+| powerdown_current (powerdown) | ≤ 100 nA, ff_hot | | | 47.2 nA | met |
+| startup (startup) | ≤ 5 µs | 0.712 µs | 0.535 µs | 0.884 µs | met |
+| collector_voltage (startup) | ≤ 1.5 V | 0.713 V | 0.778 V | 0.575 V | met |
+| phase_margin_integrator1 (stability, worst state) | ≥ 60° | 72.0° | 73.5° | 70.4° | met |
+| phase_margin_integrator2 (stability, worst state) | ≥ 60° | 72.3° | 73.8° | 70.8° | met |
+| error_charge_integrator1 (errcharge, own row) | ±0.1 fC | -0.041 fC | -0.012 fC | -0.263 fC | pending |
+| strobe_delay (strobe, own row) | ≥ 2 ns | 3.49 ns | 3.61 ns | 4.11 ns | met |
+| strobe_while_run_low (strobe, own row) | 0 | 0 | 0 | 0 | met |
+
+The conversion at tt: VX 0.41259 V, VBE 0.71202 V, ratio 0.36687, D = 3030, mu = 0.36701, seven
+restarts of the segmented transient (restart_mismatch_mv 4.9). Supply currents in brackets are
+printed by the bench but bound only at tt. The model, logic and flow rows are not built; every open
+item and its reason stands in signoff/pending.
 
 Commands
 --------
@@ -48,12 +72,12 @@ only its last line ``SIGNOFF PASS`` is signed off. Today it ends ``SIGNOFF OPEN`
 or not built yet stands in ``signoff/pending``, which CI prints.
 
 One transistor-level conversion at 27 °C (tt, 3.3 V), printing VX, VBE, the ratio, D, mu and the
-density error::
+density error:
 
     make conversion
 
 The tests: pytest on the measurement code, ``signoff run`` on each configuration in ``signoff/``,
-then the pending list. ``.ci/run`` calls this::
+then the pending list. ``.ci/run`` calls this:
 
     make test
 
