@@ -37,16 +37,16 @@ phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog.
 Results
 -------
 
-Every figure below is from the schematic (transistor level, the kit's models, ngspice), made by one
-whole ``signoff run signoff/gimtherm.toml`` on 2026-12-25 (its report is
-build/signoff/gimtherm/report.json; CI repeats the run). Corners: tt is 3.3 V and 27 °C, ss_cold
+Every figure below is from the schematic (transistor level, the kit's models, ngspice), made by the
+whole ``signoff run signoff/gimtherm.toml`` of 2026-12-25 that ``.ci/run`` made on a clean clone of
+commit df259f0 (report: build/signoff/gimtherm/report.json there). Corners: tt is 3.3 V and 27 °C, ss_cold
 3.0 V and -20 °C, ff_hot 3.6 V and 140 °C.
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | density_typical (conversion) | ≤ 0.2 % | 0.036 % | | | met |
 | density (conversion) | ≤ 0.2 % | 0.036 % | 0.026 % | 0.086 % | met |
-| density_latch_preset, preset 0 / 1 (conversion, own row) | ≤ 0.2 % | 0.036 % / 0.036 % | 0.026 % / SS2 | | SS1 |
+| density_latch_preset, preset 0 / 1 (conversion, own row) | ≤ 0.2 % | 0.036 % / 0.036 % | 0.026 % / not finished within the bench limit of 55 minutes | | pending |
 | density_mismatch, 5 samples at tt (conversion) | ≤ 0.2 % | 0.034 % in sample 5; no operating point in samples 1 to 4 | | | pending |
 | supply_current (conversion) | ≤ 120 µA, tt | 98.7 µA | (75.8 µA) | (148 µA) | met |
 | powerdown_current (powerdown) | ≤ 100 nA, ff_hot | | | 47.2 nA | met |
@@ -91,7 +91,10 @@ stop, with every node voltage of that moment as its initial condition. It prints
 it made and the largest difference of v1 and v2 between two segments where both ran
 (``restart_mismatch_mv``).
 
-TIMES
+Times, measured on 2026-12-25 on an 8-core machine with other runs beside it: one conversion at tt
+on one thread takes about 17 minutes (seven restarts), against an aim of 5; at ss_cold about 44
+minutes; the ss_cold run with the latch preset to 1 crawls in its first segment and is stopped by
+the bench limit. The whole of CI (``.ci/run`` on a clean clone) took 57 minutes (3435 s, 2026-12-25) and ended SIGNOFF OPEN, against an aim of 30.
 
 Layout of the project
 ---------------------
