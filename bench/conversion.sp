@@ -1,12 +1,10 @@
-* gimtherm conversion: the circuit of the bench, without its run source and control
-* bench/conversion.py includes this after the kit header and the leaf cells, adds the run
-* source, the initial conditions and the control block of each segment, and runs ngspice.
+* gimtherm conversion circuit
 .include circuit/integrator1.spice
 .include circuit/integrator2.spice
 .include circuit/modulator.spice
 .include circuit/gimtherm_analog.spice
 
-* time of the first clock edge after the start of a segment
+* shift of the clock edges
 .param clk_delay=0
 * reltol 1e-3: the loop states agree with a 1e-4 run to 0.1 mV over a cycle at a third of the CPU time
 .option method=gear reltol=1e-3
@@ -24,8 +22,8 @@ Rcm vcm_source vcm 1k
 Vclk clk_source 0 dc 0 pulse(0 {vddd} {clk_delay} 1n 1n 499n 1u)
 Rclk clk_source clk 1k
 
-* enable held high; the run source, which rises 3 ns after a clock edge like a register, is
-* added by bench/conversion.py
+* enable held high; bench/conversion.py adds the run source, which rises 3 ns after a clock
+* edge like a register
 Venable enable_source 0 dc {vddd}
 Renable enable_source enable 1k
 Rrun run_source run 1k

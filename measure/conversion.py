@@ -8,6 +8,7 @@ from measure.reference import density
 from measure.waveform import MeasureError, average, crossings, read_table, value_at
 
 CYCLES = 128
+SUMMING2 = "v(xdut.xmodulator.xint2.xcore.sum)"
 
 
 def cycle_edges(time, clk, run, vddd, cycles=CYCLES):
@@ -73,17 +74,29 @@ def density_error_pct(measured, expected):
     return 100 * abs(measured - expected) / expected
 
 
+def offset_residue_mv(time, summing, vcm, edges, before=30e-9):
+    """Mean of the summing node against vcm at the end of each integrate phase, in mV."""
+    if not edges:
+        raise MeasureError("no integrate phase to read the offset residue at")
+    samples = [value_at(time, summing, edge - before) - value_at(time, vcm, edge - before) for edge in edges]
+    return 1e3 * sum(samples) / len(samples)
+
+
 def figures(folder, vddd):
     """Every figure of one conversion run, from the files that the deck wrote."""
     operating = read_table(os.path.join(folder, "operating_point.dat"))
     record = read_table(os.path.join(folder, "conversion.dat"))
+    loop = read_table(os.path.join(folder, "loop.dat"))
     try:
         vx, vbe = operating["vx_dc"][0], operating["vbe_dc"][0]
         time, clk, run, bit, current = (record[name] for name in ("time", "v(clk)", "v(run)", "v(bit_out)", "i(vdda)"))
+        loop_time, summing, vcm = (loop[name] for name in ("time", SUMMING2, "v(vcm)"))
     except KeyError as error:
         raise MeasureError(f"the deck wrote no vector {error}") from None
     ratio = density(vx, vbe)
     bits, start, stop = capture_bits(time, clk, run, bit, vddd)
+    starts, _ = cycle_edges(time, clk, run, vddd, len(bits))
+    residue = offset_residue_mv(loop_time, summing, vcm, starts[1:] + [stop])
     code = counter_cascade(bits)
     mu = code / full_scale(len(bits))
     return {
@@ -95,6 +108,7 @@ def figures(folder, vddd):
         "ones": sum(bits),
         "density_error_pct": density_error_pct(mu, ratio),
         "supply_current_ua": -1e6 * average(time, current, start, stop),
+        "int2_offset_residue_mv": residue,
     }
 
 

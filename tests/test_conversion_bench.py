@@ -1,4 +1,4 @@
-# Tests of the segment logic of the conversion bench (bench/conversion.py), without ngspice
+# Conversion bench tests, without ngspice
 
 import array
 import importlib.util
@@ -12,65 +12,65 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
-def test_clock_delay_finds_the_next_edge():
-    assert bench.clock_delay(0.0) == 0.0
-    assert bench.clock_delay(36.93e-6) == pytest.approx(70e-9, abs=1e-15)
-    assert bench.clock_delay(5.0e-6) == pytest.approx(0.0, abs=1e-15)
+def test_nominal_header_drops_every_mismatch_section():
+    header = (HERE / "cases" / "header_mismatch.spice").read_text()
+    nominal = bench.nominal_header(header)
+    assert "_mismatch" not in nominal
+    assert "cornerMOShv.lib mos_tt\n" in nominal
+    assert "cornerHBT.lib hbt_typ\n" in nominal
+    assert "cornerDIO.lib dio_tt\n" in nominal
+    assert ".option seed=3" in nominal
+    assert bench.nominal_header(nominal) == nominal
 
 
-def test_run_source_holds_the_level_at_the_restart():
-    low = bench.run_source(1.95e-6, 1.2)
-    assert low.startswith("Vrun run_source 0 dc 0 pwl(0 0 ")
-    assert "5.3e-08 0" in low  # the rise, 53 ns after the restart
-    high = bench.run_source(40.93e-6, 1.2)
-    assert high.startswith("Vrun run_source 0 dc 1.2 pwl(0 1.2 ")
-    assert "8.9073e-05 1.2" in high  # the fall at 130.003 us, shifted by 40.93 us
+def test_nodesets_take_plain_node_voltages_only():
+    names = ["v(xdut.vx)", "v(xdut.xcore.q1#emitter)", "i(vdda)", "v(vcm)"]
+    lines = bench.nodesets(names, [0.41, 0.2, -1e-4, 1.65])
+    assert lines == [".nodeset v(xdut.vx)=0.41", ".nodeset v(vcm)=1.65"]
 
 
-def rows(times):
-    return [array.array("d", [t, 0.0]) for t in times]
+@pytest.mark.parametrize("value", [float("nan"), 1e6])
+def test_nodesets_refuse_a_broken_operating_point(value):
+    with pytest.raises(bench.BenchError):
+        bench.nodesets(["v(a)"], [value])
+    with pytest.raises(bench.BenchError):
+        bench.nodesets(["i(vdda)"], [0.0])
 
 
-def test_restart_point_takes_the_last_quiet_row_before_the_stop():
-    record = rows([34.91e-6, 34.95e-6, 35.2e-6, 35.92e-6, 35.96e-6, 35.99e-6, 36.0e-6])
-    point = bench.restart_point(["time", "v(x)"], record, 0.0, 36.0e-6)
-    assert point[0] == pytest.approx(35.92e-6)  # 35.96 lies within the margin of the stop
-    # a stop early in a cycle falls back to the quiet part of the cycle before
-    point = bench.restart_point(["time", "v(x)"], record[:3], 0.0, 35.2e-6)
-    assert point[0] == pytest.approx(34.95e-6)
+def test_operating_point_failure_words():
+    assert bench.operating_point_failed("Warning: source stepping failed\n")
+    assert bench.operating_point_failed("Note: Transient op started\n")
+    assert not bench.operating_point_failed("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n")
 
 
-def test_restart_point_needs_progress():
-    record = rows([10.93e-6, 10.95e-6, 11.01e-6])
-    assert bench.restart_point(["time", "v(x)"], record, 10.93e-6, 11.01e-6) is None
+def test_statistics_read_rusage_lines():
+    log = "Transient timepoints = 108\nAccepted timepoints = 100\nRejected timepoints = 8\n"
+    assert bench.statistics(log) == {"accepted_points": 100, "rejected_points": 8}
+    with pytest.raises(bench.BenchError):
+        bench.statistics("Transient timepoints = 108\n")
 
 
-def test_interpolate_between_points_and_outside():
-    points = [(0.0, 0.0), (1.0, 2.0), (3.0, -2.0)]
-    assert bench.interpolate(points, 0.5) == pytest.approx(1.0)
-    assert bench.interpolate(points, 2.0) == pytest.approx(0.0)
-    assert bench.interpolate(points, 3.5) is None
-
-
-def write_raw(path, names, values, garble=False):
-    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(values) // len(names)}", "Variables:"]
+def write_raw(path, names, values, marker="Binary:\n"):
+    header = ["Title: test", "Plotname: Operating Point", "Flags: real",
+              f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
     header += [f"\t{i}\t{name}\tvoltage" for i, name in enumerate(names)]
-    marker = "Binary:\n" if not garble else "Values:\n"
     path.write_bytes(("\n".join(header) + "\n" + marker).encode() + array.array("d", values).tobytes())
 
 
 def test_read_raw_known_answer(tmp_path):
     path = tmp_path / "a.raw"
-    write_raw(path, ["time", "v(a)"], [0.0, 1.5, 1e-9, -2.5])
-    names, record = bench.read_raw(path)
-    assert names == ["time", "v(a)"]
-    assert [list(row) for row in record] == [[0.0, 1.5], [1e-9, -2.5]]
+    write_raw(path, ["v(a)", "v(b)"], [1.5, -2.5])
+    names, rows = bench.read_raw(path)
+    assert names == ["v(a)", "v(b)"]
+    assert [list(row) for row in rows] == [[1.5, -2.5]]
 
 
-def test_read_raw_refuses_garbled_and_missing(tmp_path):
+def test_read_raw_refuses_garbled_cut_and_missing(tmp_path):
     path = tmp_path / "b.raw"
-    write_raw(path, ["time", "v(a)"], [0.0, 1.5], garble=True)
+    write_raw(path, ["v(a)", "v(b)"], [1.5, -2.5], marker="Values:\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_raw(path)
+    write_raw(path, ["v(a)", "v(b)"], [1.5])
     with pytest.raises(bench.BenchError):
         bench.read_raw(path)
     with pytest.raises(bench.BenchError):
@@ -81,3 +81,9 @@ def test_environment_refuses_a_missing_variable(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(bench.BenchError):
         bench.environment()
+
+
+def test_run_source_rises_after_the_third_clock_edge():
+    line = bench.run_source(1.2)
+    assert line.startswith("Vrun run_source 0 dc 0 pwl(0 0 2.003e-06 0 2.004e-06 1.2 ")
+    assert line.endswith("0.000130004 0)")

@@ -179,7 +179,7 @@ def test_capture_refuses_run_that_never_rises():
 
 # files
 
-def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None):
+def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None, residue=-1.5e-3):
     bits = ideal_bits(vx, vbe)
     time, clk, run, bit = bench_record(bits)
     with open(folder / "conversion.dat", "w") as handle:
@@ -190,6 +190,10 @@ def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None):
             handle.write(garble)
     with open(folder / "operating_point.dat", "w") as handle:
         handle.write(" a vx_dc vbe_dc\n 0 {:.9e} {:.9e}\n".format(vx, vbe))
+    with open(folder / "loop.dat", "w") as handle:
+        handle.write(f" time v(vcm) {conversion.SUMMING2}\n")
+        for moment in time:
+            handle.write(f" {moment:.9e} 1.65 {1.65 + residue:.9e}\n")
     return bits
 
 
@@ -208,6 +212,31 @@ def test_post_script_prints_figures(tmp_path):
     assert int(float(printed["code_d"])) == conversion.counter_cascade(bits)
     assert float(printed["density_error_pct"]) < 0.065
     assert float(printed["supply_current_ua"]) == pytest.approx(50.0, rel=1e-6)
+    assert float(printed["int2_offset_residue_mv"]) == pytest.approx(-1.5, abs=1e-6)
+
+
+def test_offset_residue_reads_the_end_of_each_integrate_phase():
+    time = [0.0, 0.9e-6, 0.98e-6, 1.0e-6, 1.9e-6, 1.98e-6, 2.0e-6]
+    vcm = [1.65] * len(time)
+    # the summing node settles 2 mV above vcm only in the last tens of ns of each cycle
+    summing = [1.65, 1.65, 1.652, 1.70, 1.65, 1.652, 1.60]
+    residue = conversion.offset_residue_mv(time, summing, vcm, [1.0e-6, 2.0e-6], before=20e-9)
+    assert residue == pytest.approx(2.0, abs=1e-6)
+    flipped = conversion.offset_residue_mv(time, vcm, summing, [1.0e-6, 2.0e-6], before=20e-9)
+    assert flipped == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_offset_residue_refuses_no_edges_and_outside_points():
+    with pytest.raises(MeasureError):
+        conversion.offset_residue_mv([0.0, 1.0], [0.0, 0.0], [0.0, 0.0], [])
+    with pytest.raises(MeasureError):
+        conversion.offset_residue_mv([0.0, 1.0], [0.0, 0.0], [0.0, 0.0], [5.0])
+
+
+def test_post_script_fails_on_missing_loop_record(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "loop.dat").unlink()
+    assert run_post(tmp_path).returncode != 0
 
 
 def test_post_script_fails_on_garbled_record(tmp_path):
