@@ -9,9 +9,9 @@
 * reltol 1e-3: the loop states agree with a 1e-4 run to 0.1 mV over a cycle at a third of the CPU time
 .option method=gear reltol=1e-3
 
-* supplies and bias
+* supplies and bias, vdda through the resistance of the chip's analog grid
 Vdda vdda_pin 0 dc {vdd}
-Rdda vdda_pin vdda 1
+Rdda vdda_pin vdda 3
 Vddd vddd 0 dc {vddd}
 
 * mid-rail bias at vdda/2 through 1 kohm

@@ -3,7 +3,9 @@
 .include circuit/integrator1.spice
 .include circuit/integrator2.spice
 
-Vdd vdda 0 {vdd}
+* vdda through the resistance of the chip's analog grid
+Vdd vdda_pin 0 {vdd}
+Rdd vdda_pin vdda 3
 
 * mid-rail bias through 1 kohm, decoupled as in the IP
 Vcms vcms 0 {vdd/2}
@@ -21,10 +23,8 @@ Rvbe vbe 0 1k
 * clock and run at vdda level through 1 kohm; clk rises first at 1 us, run with it at 3 us
 Vclk sclk 0 PULSE(0 {vdd} 1000n 2n 2n 498n 1000n)
 Vrun srun 0 PULSE(0 {vdd} 3000n 2n 2n 1 2)
-Vrunb srunb 0 PULSE({vdd} 0 3000n 2n 2n 1 2)
 Rclk sclk clk_hv 1k
 Rrun srun run 1k
-Rrunb srunb run_b 1k
 
 * hold the bit through 1 kohm, chosen by alterparam for each run
 .param bitset=0
@@ -34,16 +34,24 @@ Rbit sbit bit 1k
 Rbitb sbitb bit_b 1k
 
 * phases
-Xphase vdda 0 clk_hv run p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe phase_gen
+Xphase vdda 0 clk_hv run p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe store store_b reset reset_b join join_b phase_gen
 
 * integrator1 loaded by integrator2
-Xint1 vdda 0 vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b run run_b ib1 v1 integrator1
-Xint2 vdda 0 vcm v1 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b run run_b ib2 v2 integrator2
+Xint1 vdda 0 vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b store store_b reset reset_b join join_b ib1 v1 integrator1
+Xint2 vdda 0 vcm v1 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b store store_b reset reset_b join join_b ib2 v2 integrator2
 
 * comparator input stand-ins: feed-forward pair on v1, main pair on v2, strobe gates
 Cff v1 0 30f
 Cin v2 0 30f
 Cstrobe strobe 0 10f
+
+* run sequence wire estimates
+Cw_store store 0 20f
+Cw_store_b store_b 0 20f
+Cw_reset reset 0 20f
+Cw_reset_b reset_b 0 20f
+Cw_join join 0 20f
+Cw_join_b join_b 0 20f
 
 * phase wire estimates, about 200 um along both integrators
 Cw_p1 p1 0 20f

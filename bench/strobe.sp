@@ -1,8 +1,9 @@
 * strobe timing
 .option method=gear reltol=1e-4 noopiter
 
-* supplies
-Vdda vdda 0 {vdd}
+* supplies, vdda through the resistance of the chip's analog grid
+Vdda vdda_pin 0 {vdd}
+Rdda vdda_pin vdda 3
 Vddd vddd 0 {vddd}
 
 * clock and run at 1.2 V through 1 kohm, run a few ns after the third rising edge
@@ -14,28 +15,41 @@ Rrun run_src run 1k
 * level shifters and phase generator
 Xls_clk vdda vddd 0 clk clk_hv clk_hv_b ls_up
 Xls_run vdda vddd 0 run run_hv run_hv_b ls_up
-Xgen vdda 0 clk_hv run_hv p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe phase_gen
+Xgen vdda 0 clk_hv run_hv p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe store store_b reset reset_b join join_b phase_gen
 
 * switch gate loads, about 100 fF a phase
-XLp1 0 p1 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XLp1e 0 p1e 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XLp2 0 p2 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XLp2e 0 p2e 0 0 sg13_hv_nmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XLp1_b vdda p1_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XLp1e_b vdda p1e_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XLp2_b vdda p2_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
-XLp2e_b vdda p2e_b vdda vdda sg13_hv_pmos w=13u l=2u ng=1 as=3.9p ad=3.9p ps=26.6u pd=26.6u
+XLp1 0 p1 0 0 sg13_hv_nmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+XLp1e 0 p1e 0 0 sg13_hv_nmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+XLp2 0 p2 0 0 sg13_hv_nmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+XLp2e 0 p2e 0 0 sg13_hv_nmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+XLp1_b vdda p1_b vdda vdda sg13_hv_pmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+XLp1e_b vdda p1e_b vdda vdda sg13_hv_pmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+XLp2_b vdda p2_b vdda vdda sg13_hv_pmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+XLp2e_b vdda p2e_b vdda vdda sg13_hv_pmos w=13u l=2u ng=2 as=1.95p ad=1.95p ps=15.2u pd=15.2u
+
+* run sequence loads, both integrators and the route, about 30 fF each
+XLstore 0 store 0 0 sg13_hv_nmos w=3u l=1u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XLstore_b vdda store_b vdda vdda sg13_hv_pmos w=3u l=1u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XLreset 0 reset 0 0 sg13_hv_nmos w=3u l=1u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XLreset_b vdda reset_b vdda vdda sg13_hv_pmos w=3u l=1u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u
+XLjoin 0 join 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XLjoin_b vdda join_b vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * strobe load until the comparator is placed here, about 50 fF
 XLstrobe_n 0 strobe 0 0 sg13_hv_nmos w=6.5u l=2u ng=1 as=1.95p ad=1.95p ps=13.6u pd=13.6u
 
 .control
-save v(vdda) v(clk_hv) v(run_hv) v(p1) v(p1e) v(p2) v(p2e) v(strobe) i(Vdda)
+save v(vdda) v(clk_hv) v(run_hv) v(p1) v(p1e) v(p2) v(p2e) v(strobe) v(store) v(reset) v(join) v(xgen.run_held) i(Vdda)
 tran 0.1n 6400n
 
 * find the mid-rail threshold
 meas tran supply find v(vdda) at=10n > /dev/null
 let half = supply/2
+
+* latch state and supply current from the operating point, before the first clock
+meas tran run_held_v find v(xgen.run_held) at=50n > /dev/null
+meas tran idle_avg avg i(Vdda) from=10n to=90n > /dev/null
+let idle_current_ua = -idle_avg*1e6
 echo "progress: transient done, checking edges"
 
 * count strobe pulses while run is low and over the whole run
@@ -98,6 +112,14 @@ end
 meas tran supply_avg avg i(Vdda) from=1100n to=6100n > /dev/null
 let supply_current_ua = -supply_avg*1e6
 
+* run sequence after run rises: store falls, then reset falls, then join rises
+meas tran t_store when v(store)=$&half fall=1 td=2000n > /dev/null
+meas tran t_reset when v(reset)=$&half fall=1 td=2000n > /dev/null
+meas tran t_join when v(join)=$&half rise=1 td=2000n > /dev/null
+let reset_after_store_ns = (t_reset - t_store)*1e9
+let join_after_reset_ns = (t_join - t_reset)*1e9
+
+print run_held_v idle_current_ua reset_after_store_ns join_after_reset_ns
 print strobe_delay_ns gap_ns strobes_while_run_low strobe_count strobe_width_ns p2_delay_ns p1e_after_strobe_ns supply_current_ua
 .endc
 .end

@@ -11,7 +11,7 @@ Xcore vdda vss enable_hv enable_hv_b e2 vx vbe ibias_ota1 ibias_ota2 ready ptat_
 Xfront vss e2 vx vbe bjt_frontend
 
 * modulator
-Xmodulator vdda vss vcm vx vbe clk_hv run_hv run_hv_b ibias_ota1 ibias_ota2 bit bit_b modulator
+Xmodulator vdda vss vcm vx vbe clk_hv run_hv ibias_ota1 ibias_ota2 bit bit_b modulator
 
 * level shifters out
 Xls_bit vdda vddd vss bit bit_out ls_down

@@ -1,11 +1,11 @@
 * integrator2
-.subckt integrator2 vdda vss vcm in p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b run run_b ibias out
-Xcore vdda vss vcm in p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b run run_b ibias out out sum inn integrator2_core
+.subckt integrator2 vdda vss vcm in p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b store store_b reset reset_b join join_b ibias out
+Xcore vdda vss vcm in p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b store store_b reset reset_b join join_b ibias out out sum inn integrator2_core
 .ends integrator2
 
 * The ota output (drive), summing node and inverting input are ports of the core so
 * that the stability testbench can open the loop and bias the floating nodes.
-.subckt integrator2_core vdda vss vcm in p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b run run_b ibias out drive sum inn
+.subckt integrator2_core vdda vss vcm in p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b store store_b reset reset_b join join_b ibias out drive sum inn
 
 * amplifier
 Xota vdda vss vcm inn drive ibias ota
@@ -42,37 +42,23 @@ XD2P sum p2e sum vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u
 XD3N bot p2e_b bot vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XD3P bot p2e bot vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
-* run delays
-XR1P rd1 run_b vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR1N rd1 run_b vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XR2P rd2 rd1 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR2N rd2 rd1 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XR3P rd3 rd2 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR3N rd3 rd2 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XR4P rd4 rd3 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR4N rd4 rd3 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XR5P rd5 rd4 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XR5N rd5 rd4 vss vss sg13_hv_nmos w=0.3u l=2u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* long weak inverters give a few ns a stage
-
-* offset storage while run is low
-XSZN out run_b inn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XSZP out run inn vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XDZN inn run inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XDZP inn run_b inn vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* opens on run itself, before the summing node lets go of vcm
+* offset storage while run is low, opens first
+XSZN out store inn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSZP out store_b inn vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XDZN inn store_b inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XDZP inn store inn vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * summing node and feedback plate to vcm while run is low
-XSSN sum rd2 vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XSSP sum rd3 vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XDSN sum rd3 sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XDSP sum rd2 sum vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XSFN fb rd2 vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XSFP fb rd3 vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSSN sum reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSSP sum reset_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XDSN sum reset_b sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XDSP sum reset sum vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+XSFN fb reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSFP fb reset_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
 * feedback plate to output while run is high
-XSON out rd5 fb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XSOP out rd4 fb vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XSON out join fb vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XSOP out join_b fb vdda sg13_hv_pmos w=4u l=0.45u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * wide for a low resistance in the feedback path; its charge only meets the driven output
 
 * wire estimates

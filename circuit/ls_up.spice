@@ -20,7 +20,11 @@ XMreset_p reset_b set_b vdda vdda sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.09p ad=0.
 * both nodes high without vddd, so out and out_b are low
 * The weak pull-up fights the set stack only while in is high. Once both latch nodes
 * are high the NAND turns the keeper on and holds reset_b up, which no normal state does.
-XMweak set_b in vdda vdda sg13_hv_pmos w=0.3u l=50u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ about 0.2 uA while in is high
+XMweak1 weak1 in vdda vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of five 10u channels, about 0.2 uA while in is high
+XMweak2 weak2 in weak1 vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of five 10u channels
+XMweak3 weak3 in weak2 vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of five 10u channels
+XMweak4 weak4 in weak3 vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of five 10u channels
+XMweak5 set_b in weak4 vdda sg13_hv_pmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of five 10u channels
 XMboth_na both_n set_b both_mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ series pair, twice minimum
 XMboth_nb both_mid reset_b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ series pair, twice minimum
 XMboth_pa both_n set_b vdda vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ minimum pull-up
