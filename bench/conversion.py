@@ -19,7 +19,7 @@ RUN_FALL = 130.003e-6
 EDGE = 1e-9
 TRAN = "tran 2n 130.1u 0 20n"
 MEASURED = ["v(clk)", "v(run)", "v(bit_out)", "i(vdda)"]
-LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.xcore.sum)"]
+LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.sum)"]
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
 
 

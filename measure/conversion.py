@@ -8,7 +8,7 @@ from measure.reference import density
 from measure.waveform import MeasureError, average, crossings, read_table, value_at
 
 CYCLES = 128
-SUMMING2 = "v(xdut.xmodulator.xint2.xcore.sum)"
+SUMMING2 = "v(xdut.xmodulator.xint2.sum)"
 
 
 def cycle_edges(time, clk, run, vddd, cycles=CYCLES):
