@@ -40,7 +40,7 @@ XLstrobe_n 0 strobe 0 0 sg13_hv_nmos w=6.5u l=2u ng=1 as=1.95p ad=1.95p ps=13.6u
 
 .control
 save v(vdda) v(clk_hv) v(run_hv) v(p1) v(p1e) v(p2) v(p2e) v(strobe) v(store) v(reset) v(join) v(xgen.run_held) i(Vdda)
-tran 0.1n 6400n
+tran 0.1n 7000n
 
 * find the mid-rail threshold
 meas tran supply find v(vdda) at=10n > /dev/null
@@ -61,30 +61,33 @@ let rises = step gt 0.5
 let strobes_while_run_low = mean(rises*(tstep lt 2400n))*length(rises)
 let strobe_count = mean(rises)*length(rises)
 
-* strobe after p2e at each rising edge with run held high
+* strobe after p2e at each rising edge with run held high, and its fall after p1
+* Each time is cleared first, so a crossing that is missing fails the row instead of
+* reusing the value of the cycle before.
 let strobe_delay_ns = 1e3
-let strobe_width_ns = 1e3
+let strobe_fall_after_p1_ns = 1e3
 let p2_delay_ns = 1e3
-let p1e_after_strobe_ns = 1e3
 let k = 3
 while k < 7
   let edge = 100n + k*1u - 20n
+  let t_p2e = 1
+  let t_p2 = 0
+  let t_rise = 0
+  let t_p1_fall = 1
+  let t_fall = 0
   meas tran t_p2e when v(p2e)=$&half fall=1 td=$&edge > /dev/null
   meas tran t_p2 when v(p2)=$&half fall=1 td=$&edge > /dev/null
   meas tran t_rise when v(strobe)=$&half rise=1 td=$&edge > /dev/null
+  meas tran t_p1_fall when v(p1)=$&half fall=1 td=$&edge > /dev/null
   meas tran t_fall when v(strobe)=$&half fall=1 td=$&edge > /dev/null
-  meas tran t_p1e when v(p1e)=$&half rise=1 td=$&edge > /dev/null
   if t_rise - t_p2e < strobe_delay_ns*1e-9
     let strobe_delay_ns = (t_rise - t_p2e)*1e9
-  end
-  if t_fall - t_rise < strobe_width_ns*1e-9
-    let strobe_width_ns = (t_fall - t_rise)*1e9
   end
   if t_p2 - t_p2e < p2_delay_ns*1e-9
     let p2_delay_ns = (t_p2 - t_p2e)*1e9
   end
-  if t_p1e - t_fall < p1e_after_strobe_ns*1e-9
-    let p1e_after_strobe_ns = (t_p1e - t_fall)*1e9
+  if t_fall - t_p1_fall < strobe_fall_after_p1_ns*1e-9
+    let strobe_fall_after_p1_ns = (t_fall - t_p1_fall)*1e9
   end
   let k = k + 1
 end
@@ -120,6 +123,6 @@ let reset_after_store_ns = (t_reset - t_store)*1e9
 let join_after_reset_ns = (t_join - t_reset)*1e9
 
 print run_held_v idle_current_ua reset_after_store_ns join_after_reset_ns
-print strobe_delay_ns gap_ns strobes_while_run_low strobe_count strobe_width_ns p2_delay_ns p1e_after_strobe_ns supply_current_ua
+print strobe_delay_ns gap_ns strobes_while_run_low strobe_count p2_delay_ns strobe_fall_after_p1_ns supply_current_ua
 .endc
 .end

@@ -35,9 +35,9 @@ XM1_op p1 p1_n vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u
 XM1_cn p1_b p1_int vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 150 fF of switch gates and route in about 1 ns
 XM1_cp p1_b p1_int vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 
-* p1 hold-off, 40 kohm into 0.4 pF
+* p1 hold-off, 40 kohm into 0.45 pF
 XR1h p1_int p1_hold vss rppd w=0.5u l=77u b=0 $ about 40 kohm
-XC1h p1_hold vss cap_cmim w=16.3u l=16.3u $ 0.4 pF, 0.69 RC is 11 ns
+XC1h p1_hold vss cap_cmim w=17.3u l=17.3u $ 0.45 pF, 0.69 RC is 12.4 ns
 XM1h_an p1_hold_n p1_hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its input ramps slowly
 XM1h_ap p1_hold_n p1_hold vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ small, its input ramps slowly
 XM1h_bn p1_busy p1_hold_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives one NOR input
@@ -73,21 +73,13 @@ XM2_op p2 p2_n vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u
 XM2_cn p2_b p2_int vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 150 fF of switch gates and route in about 1 ns
 XM2_cp p2_b p2_int vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 
-* p2 hold-off, first part sets the strobe width
+* p2 hold-off, 40 kohm into 0.45 pF
 XR2h p2_int p2_hold vss rppd w=0.5u l=77u b=0 $ about 40 kohm
-XC2h p2_hold vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, 0.69 RC is 6.9 ns
+XC2h p2_hold vss cap_cmim w=17.3u l=17.3u $ 0.45 pF, 0.69 RC is 12.4 ns
 XM2h_an p2_hold_n p2_hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its input ramps slowly
 XM2h_ap p2_hold_n p2_hold vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ small, its input ramps slowly
-XM2h_bn p2_late p2_hold_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the strobe gate and the next delay
-XM2h_bp p2_late p2_hold_n vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives the strobe gate and the next delay
-
-* p2 hold-off, second part keeps p1e off until the latch has settled
-XR2k p2_late p2_keep vss rppd w=0.5u l=38u b=0 $ about 20 kohm
-XC2k p2_keep vss cap_cmim w=14.1u l=14.1u $ 0.3 pF, 0.69 RC is 4.1 ns
-XM2k_an p2_keep_n p2_keep vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its input ramps slowly
-XM2k_ap p2_keep_n p2_keep vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ small, its input ramps slowly
-XM2k_bn p2_busy p2_keep_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives one NOR input
-XM2k_bp p2_busy p2_keep_n vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives one NOR input
+XM2h_bn p2_busy p2_hold_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives one NOR input
+XM2h_bp p2_busy p2_hold_n vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives one NOR input
 
 * run input
 XMrun_an run_b_int run vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum-class inverter
@@ -95,27 +87,45 @@ XMrun_ap run_b_int run vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=
 XMrun_bn run_int run_b_int vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the sequence delay and two gates
 XMrun_bp run_int run_b_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives the sequence delay and two gates
 
-* run latch, set by p1 with run high, cleared by run low
-* run_b_int clears the latch directly, so while run is low the operating point has a
-* single solution and no strobe can fire.
+* run latches, run seen in p1 and held from the next p2, both cleared by run low
+* run_b_int clears both latches directly, so while run is low the operating point has a
+* single solution and no strobe can fire. The second latch keeps the first strobe at the
+* end of cycle 1, because the strobe gate is open through p1.
+XMseen_na run_seen run_b_int vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ parallel pull-down
+XMseen_nb run_seen run_seen_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ parallel pull-down
+XMseen_pa seen_mid run_b_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ series pull-up
+XMseen_pb run_seen run_seen_b seen_mid vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ series pull-up
+XMsee_na run_seen_b p1_int see_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ set branch, p1 and run in series
+XMsee_nb see_mid run_int vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ set branch, p1 and run in series
+XMsee_nc run_seen_b run_seen vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ hold branch
+XMsee_pa see_top p1_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ parallel pair of the AOI
+XMsee_pb see_top run_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ parallel pair of the AOI
+XMsee_pc run_seen_b run_seen see_top vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ series with the pair
+
 XMheld_na run_held run_b_int vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ parallel pull-down
 XMheld_nb run_held run_held_b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ parallel pull-down
 XMheld_pa held_mid run_b_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ series pull-up
 XMheld_pb run_held run_held_b held_mid vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ series pull-up
-XMset_na run_held_b p1_int set_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ set branch, p1 and run in series
-XMset_nb set_mid run_int vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ set branch, p1 and run in series
+XMset_na run_held_b p2_int set_mid vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ set branch, p2 and run seen in series
+XMset_nb set_mid run_seen vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ set branch, p2 and run seen in series
 XMset_nc run_held_b run_held vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ hold branch
-XMset_pa set_top p1_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ parallel pair of the AOI
-XMset_pb set_top run_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ parallel pair of the AOI
+XMset_pa set_top p2_int vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ parallel pair of the AOI
+XMset_pb set_top run_seen vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ parallel pair of the AOI
 XMset_pc run_held_b run_held set_top vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ series with the pair
 
-* strobe while p2 is off and the first hold-off runs, only with run held
-XMstb_na strobe_n p2_n stb_mid1 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ three in series, three times minimum
-XMstb_nb stb_mid1 p2_late stb_mid2 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ three in series, three times minimum
-XMstb_nc stb_mid2 run_held vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ three in series, three times minimum
-XMstb_pa strobe_n p2_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ parallel pull-up
-XMstb_pb strobe_n p2_late vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ parallel pull-up
-XMstb_pc strobe_n run_held vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ parallel pull-up
+* strobe from the falling p2 until p1 falls, only with run held
+* The strobe stays high through p1 and falls with p1, after both integrators have isolated
+* their sampling capacitors and while the p1 drivers keep the time step short. A strobe
+* that ended in a quiet stretch let ngspice step across its fall, and the retried step
+* restarted the comparator from its precharged state, which is free to resolve the other way.
+XMstb_na strobe_n run_held stb_mid1 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ three deep, three times minimum
+XMstb_nb stb_mid1 p2_n stb_mid2 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ three deep, three times minimum
+XMstb_nc stb_mid2 p1_int vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ p1 or clock high
+XMstb_nd stb_mid2 clk_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ p1 or clock high
+XMstb_pa strobe_n run_held vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ parallel pull-up
+XMstb_pb strobe_n p2_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ parallel pull-up
+XMstb_pc stb_top p1_int vdda vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ series pair, twice the width
+XMstb_pd strobe_n clk_hv stb_top vdda sg13_hv_pmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ series pair, twice the width
 XMstb_on strobe strobe_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 50 fF of comparator and route
 XMstb_op strobe strobe_n vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ 50 fF of comparator and route
 
