@@ -14,15 +14,17 @@ XM1go_pb p1_go p2_busy p1_go_mid vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p 
 * p1e drivers
 XM1e_an p1e_n p1_go vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pre-driver
 XM1e_ap p1e_n p1_go vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ pre-driver
-XM1e_bn p1e_int p1e_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pre-driver, also drives the delay resistor
-XM1e_bp p1e_int p1e_n vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ pre-driver, also drives the delay resistor
+XM1e_bn p1e_int p1e_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pre-driver
+XM1e_bp p1e_int p1e_n vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ pre-driver
 XM1e_on p1e p1e_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 150 fF of switch gates and route in about 1 ns
 XM1e_op p1e p1e_n vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 XM1e_cn p1e_b p1e_int vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 150 fF of switch gates and route in about 1 ns
 XM1e_cp p1e_b p1e_int vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 
 * p1e to p1 delay, 20 kohm into 0.2 pF
-XR1e p1e_int p1_delay vss rppd w=0.5u l=38u b=0 $ about 20 kohm
+XM1e_dn p1e_copy p1e_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the delay alone
+XM1e_dp p1e_copy p1e_n vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives the delay alone
+XR1e p1e_copy p1_delay vss rppd w=0.5u l=38u b=0 $ about 20 kohm
 XC1e p1_delay vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, 0.69 RC is 2.8 ns
 XM1_an p1_n p1_delay vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its input ramps slowly
 XM1_ap p1_n p1_delay vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ small, its input ramps slowly
@@ -36,7 +38,9 @@ XM1_cn p1_b p1_int vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6
 XM1_cp p1_b p1_int vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 
 * p1 hold-off, 40 kohm into 0.45 pF
-XR1h p1_int p1_hold vss rppd w=0.5u l=77u b=0 $ about 40 kohm
+XM1h_dn p1_copy p1_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the hold-off alone
+XM1h_dp p1_copy p1_n vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives the hold-off alone
+XR1h p1_copy p1_hold vss rppd w=0.5u l=77u b=0 $ about 40 kohm
 XC1h p1_hold vss cap_cmim w=17.3u l=17.3u $ 0.45 pF, 0.69 RC is 12.4 ns
 XM1h_an p1_hold_n p1_hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its input ramps slowly
 XM1h_ap p1_hold_n p1_hold vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ small, its input ramps slowly
@@ -52,15 +56,17 @@ XM2go_pb p2_go p1_busy p2_go_mid vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p 
 * p2e drivers
 XM2e_an p2e_n p2_go vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pre-driver
 XM2e_ap p2e_n p2_go vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ pre-driver
-XM2e_bn p2e_int p2e_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pre-driver, also drives the delay resistor
-XM2e_bp p2e_int p2e_n vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ pre-driver, also drives the delay resistor
+XM2e_bn p2e_int p2e_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pre-driver
+XM2e_bp p2e_int p2e_n vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ pre-driver
 XM2e_on p2e p2e_n vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 150 fF of switch gates and route in about 1 ns
 XM2e_op p2e p2e_n vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 XM2e_cn p2e_b p2e_int vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 150 fF of switch gates and route in about 1 ns
 XM2e_cp p2e_b p2e_int vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 
 * p2e to p2 delay, sets the strobe delay
-XR2e p2e_int p2_delay vss rppd w=0.5u l=38u b=0 $ about 20 kohm
+XM2e_dn p2e_copy p2e_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the delay alone
+XM2e_dp p2e_copy p2e_n vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives the delay alone
+XR2e p2e_copy p2_delay vss rppd w=0.5u l=38u b=0 $ about 20 kohm
 XC2e p2_delay vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, 0.69 RC is 2.8 ns
 XM2_an p2_n p2_delay vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its input ramps slowly
 XM2_ap p2_n p2_delay vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ small, its input ramps slowly
@@ -74,7 +80,9 @@ XM2_cn p2_b p2_int vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6
 XM2_cp p2_b p2_int vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route in about 1 ns
 
 * p2 hold-off, 40 kohm into 0.45 pF
-XR2h p2_int p2_hold vss rppd w=0.5u l=77u b=0 $ about 40 kohm
+XM2h_dn p2_copy p2_n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ drives the hold-off alone
+XM2h_dp p2_copy p2_n vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ drives the hold-off alone
+XR2h p2_copy p2_hold vss rppd w=0.5u l=77u b=0 $ about 40 kohm
 XC2h p2_hold vss cap_cmim w=17.3u l=17.3u $ 0.45 pF, 0.69 RC is 12.4 ns
 XM2h_an p2_hold_n p2_hold vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small, its input ramps slowly
 XM2h_ap p2_hold_n p2_hold vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ small, its input ramps slowly
@@ -115,9 +123,9 @@ XMset_pc run_held_b run_held set_top vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0
 
 * strobe from the falling p2 until p1 falls, only with run held
 * The strobe stays high through p1 and falls with p1, after both integrators have isolated
-* their sampling capacitors and while the p1 drivers keep the time step short. A strobe
-* that ended in a quiet stretch let ngspice step across its fall, and the retried step
-* restarted the comparator from its precharged state, which is free to resolve the other way.
+* their sampling capacitors. A strobe that ended on its own, 9 ns after the decision, let
+* ngspice step across its fall, and the retried step restarted the comparator from its
+* precharged state, which then resolved the wrong way.
 XMstb_na strobe_n run_held stb_mid1 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ three deep, three times minimum
 XMstb_nb stb_mid1 p2_n stb_mid2 vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ three deep, three times minimum
 XMstb_nc stb_mid2 p1_int vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ p1 or clock high
@@ -158,7 +166,8 @@ XMstore_bn store_b store vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.
 XMstore_bp store_b store vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ 30 fF of switch gates and route
 
 * vdda decoupling, 4 x 2.5 pF
-* The phase edges draw about 2 pC each from vdda within a nanosecond; these hold it locally.
+* Each clock edge draws about 1 pC from vdda within a nanosecond for the phase drivers;
+* these hold it locally.
 XCdec1 vdda vss cap_cmim w=40.8u l=40.8u
 XCdec2 vdda vss cap_cmim w=40.8u l=40.8u
 XCdec3 vdda vss cap_cmim w=40.8u l=40.8u
