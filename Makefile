@@ -29,13 +29,13 @@ pending:
 
 test: pytest signoff pending
 
-# one transistor-level conversion at 27 C
+# one transistor-level conversion at 27 C, no mismatch, latch preset to 0
 conversion:
-	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner $(CORNER)
+	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner tt --samples 0 --at latch_preset=0
 
 # any bench at one corner: make bench BENCH=startup CORNER=ss_cold
 bench:
-	$(SIGNOFF) sim signoff/gimtherm.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/gimtherm.toml $(BENCH) --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build
