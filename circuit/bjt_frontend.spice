@@ -2,9 +2,9 @@
 .subckt bjt_frontend vss e2 vx vbe
 
 * build R1 and RX from one unit
-* Every resistor is the same rppd unit (w=1u l=10u, about 2.64 kohm), placed in the order
-* listed with two dummies at each end. R1 is 4 units in series. RX is 13 units in series
-* and a parallel pair, 13.5 units, which puts VX = VBE at 140 C.
+* Every resistor is the same rppd unit (w=1u l=10u, about 2.65 kohm), placed in the order
+* listed with two dummies at each end. R1 is 4 units in series. RX is 12 units in series and
+* a parallel quad, 12.25 units, which puts VX = VBE at 140 C at tt.
 XRD1 vss vss vss rppd w=1u l=10u b=0 ; dummy
 XRD2 vss vss vss rppd w=1u l=10u b=0 ; dummy
 XRX_1 vx rx_1 vss rppd w=1u l=10u b=0 ; RX unit
@@ -18,20 +18,24 @@ XR1_2 r1_1 r1_2 vss rppd w=1u l=10u b=0 ; R1 unit
 XRX_7 rx_6 rx_7 vss rppd w=1u l=10u b=0 ; RX unit
 XRX_8 rx_7 rx_8 vss rppd w=1u l=10u b=0 ; RX unit
 XRX_9 rx_8 rx_9 vss rppd w=1u l=10u b=0 ; RX unit
-XR1_3 r1_2 r1_3 vss rppd w=1u l=10u b=0 ; R1 unit
 XRX_10 rx_9 rx_10 vss rppd w=1u l=10u b=0 ; RX unit
+XR1_3 r1_2 r1_3 vss rppd w=1u l=10u b=0 ; R1 unit
 XRX_11 rx_10 rx_11 vss rppd w=1u l=10u b=0 ; RX unit
 XRX_12 rx_11 rx_12 vss rppd w=1u l=10u b=0 ; RX unit
-XRX_13 rx_12 rx_13 vss rppd w=1u l=10u b=0 ; RX unit
+XRX_13 rx_12 vss vss rppd w=1u l=10u b=0 ; RX unit, one of a parallel quad
+XRX_14 rx_12 vss vss rppd w=1u l=10u b=0 ; RX unit, one of a parallel quad
 XR1_4 r1_3 vss vss rppd w=1u l=10u b=0 ; R1 unit
-XRX_14 rx_13 vss vss rppd w=1u l=10u b=0 ; RX half unit, one of a parallel pair
-XRX_15 rx_13 vss vss rppd w=1u l=10u b=0 ; RX half unit, one of a parallel pair
+XRX_15 rx_12 vss vss rppd w=1u l=10u b=0 ; RX unit, one of a parallel quad
+XRX_16 rx_12 vss vss rppd w=1u l=10u b=0 ; RX unit, one of a parallel quad
 XRD3 vss vss vss rppd w=1u l=10u b=0 ; dummy
 XRD4 vss vss vss rppd w=1u l=10u b=0 ; dummy
 
 * surround Q3 with dummies
-* Q3 sits in the middle of a 3 x 3 array.
-XQ3 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; one unit, same as Q1
+* Q3 takes the middle four places of a 4 x 4 array, dummies the ring around them.
+XQ3_1 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
+XQ3_2 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
+XQ3_3 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
+XQ3_4 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
 XQD1 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD2 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD3 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
@@ -40,6 +44,10 @@ XQD5 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD6 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD7 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD8 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD9 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD10 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD11 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD12 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 
 * wires
 Cw_e2 e2 vss 3f ; wire estimate

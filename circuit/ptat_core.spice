@@ -2,78 +2,165 @@
 .subckt ptat_core vdda vss enable enable_b e2 vx vbe ibias_ota1 ibias_ota2 ready
 
 * set up the 1:10 pair
-* Placed as one row, Q2 units five on each side of Q1, a dummy at each end.
-XQ1 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; unit
-XQ2a c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2b c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2c c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2d c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2e c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2f c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2g c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2h c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2i c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
-XQ2j c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; unit
+* The array is six rows of 13. Q1 takes the middle place of the four inner rows, Q2 the other
+* inner places, and dummies fill the outer ring.
+XQ1_1 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
+XQ1_2 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
+XQ1_3 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
+XQ1_4 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
+XQ2_1 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_2 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_3 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_4 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_5 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_6 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_7 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_8 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_9 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_10 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_11 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_12 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_13 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_14 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_15 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_16 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_17 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_18 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_19 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_20 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_21 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_22 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_23 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_24 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_25 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_26 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_27 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_28 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_29 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_30 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_31 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_32 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_33 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_34 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_35 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_36 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_37 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_38 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_39 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
+XQ2_40 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
 XQD1 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD2 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD3 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD4 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD5 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD6 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD7 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD8 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD9 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD10 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD11 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD12 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD13 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD14 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD15 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD16 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD17 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD18 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD19 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD20 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD21 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD22 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD23 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD24 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD25 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD26 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD27 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD28 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD29 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD30 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD31 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD32 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD33 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQD34 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 
 * cascode the collectors
 * The diode-connected cascode on Q1 sets the shared gate, so Q2's collector sits within
 * about 2 mV of Q1's and neither can rise much above VBE, in start-up too.
-XMN1 cas cas c1 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; wide for a low VGS, keeps cas near 1.7 V
-XMN2 pg cas c2 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; matches XMN1
+XMN1 cas cas c1 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; wide for a low VGS, keeps cas near 1.7 V
+XMN2 pg cas c2 vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches XMN1
 
 * mirror I into every branch
+* Each unit is two halves placed point-symmetric about the centre of a two-row array.
 * The diode is on the Q2 side, so the Q1-side unit runs at almost the same VSD.
-XMP1 cas pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit, long for matching and output resistance, VSG 1.3 V
-XMP2 pg pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit, mirror diode
-XMPX1 vx pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit, vx takes two
-XMPX2 vx pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit, vx takes two
-XMPV vbe pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit
-XMPO1 ibias_ota1 pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit
-XMPO2 ibias_ota2 pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit
-XMPS copy pg vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; unit, feeds the detector
-XMPD1 vdda vdda vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; dummy
-XMPD2 vdda vdda vdda vdda sg13_hv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; dummy
+XMP1a cas pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, long for matching and output resistance
+XMP1b cas pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMP2a pg pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, mirror diode
+XMP2b pg pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, mirror diode
+XMPX1a vx pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, vx takes two units
+XMPX1b vx pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPX2a vx pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPX2b vx pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPVa vbe pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPVb vbe pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPO1a ibias_ota1 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPO1b ibias_ota1 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPO2a ibias_ota2 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPO2b ibias_ota2 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPSa copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, feeds the detector
+XMPSb copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPD1 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
+XMPD2 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
+XMPD3 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
+XMPD4 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
 
 * invert enable locally
 * Every power-down device runs from enable or this inverter and none from enable_b, so
 * enable = 0 turns the core off even with enable_b low too (vddd absent).
-XMPE disable enable vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; l=1u for leakage
-XMNE disable enable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; l=1u for leakage
+XMPE disable enable vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; l=1u for leakage
+XMNE disable enable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; l=1u for leakage
 
 * power down
-XMPU pg enable vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; turns every mirror unit off, l=1u for leakage
-XMNC cas disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; parks the cascode gate
-XMND sense disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; clears the detector
+XMPU pg enable vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; turns every mirror unit off, l=1u for leakage
+XMNC cas disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; parks the cascode gate
+XMND sense disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the detector
 
 * detect the running loop
 * Sense rises only while the mirror copy beats a fixed 0.8 uA sink and vdda clears
-* cas + VTP, so ready cannot rise on a supply too low for the mirror.
-XMPH sense cas copy vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; headroom check, on once vdda > cas + VTP
-XMNL0 sense enable leak0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; sink switch, small gate
-XMNL1 leak0 vdda leak1 vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; sink, 200u stack for 0.8 uA
-XMNL2 leak1 vdda leak2 vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; sink stack
-XMNL3 leak2 vdda leak3 vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; sink stack
-XMNL4 leak3 vdda vss vss sg13_hv_nmos w=0.5u l=50u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; sink stack
-XMPI start sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; inverter, l=1u for leakage
-XMNI start sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; inverter
+* cas + VTP, so ready cannot rise on a supply too low for the mirror. The sink is a
+* stack of narrow 10 um channels, the longest the hv card covers.
+XMPH sense cas copy vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; headroom check, on once vdda > cas + VTP
+XMNL0 sense enable leak0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sink switch, small gate
+XMNL1 leak0 vdda leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink, twelve in series give about 0.8 uA
+XMNL2 leak1 vdda leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL3 leak2 vdda leak3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL4 leak3 vdda leak4 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL5 leak4 vdda leak5 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL6 leak5 vdda leak6 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL7 leak6 vdda leak7 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL8 leak7 vdda leak8 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL9 leak8 vdda leak9 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL10 leak9 vdda leak10 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL11 leak10 vdda leak11 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMNL12 leak11 vdda vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
+XMPI start sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter, l=1u for leakage
+XMNI start sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
 
 * kick the loop
 * Start swings rail to rail, so the injector sits at VGS = 0 once the loop runs.
-XMNS1 pg start inject vss sg13_hv_nmos w=0.5u l=15u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; long, limits the kick to a few uA
-XMNS2 inject enable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; enable switch
+XMNS1 pg start inject1 vss sg13_hv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long pair, limits the kick to a few uA
+XMNS2 inject1 start inject vss sg13_hv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; second half of the injector
+XMNS3 inject enable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; enable switch
 
 * drive ready
-XMPR ready start vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; drives the route to ls_down
-XMNR ready start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output inverter
+XMPR ready start vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the route to ls_down
+XMNR ready start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
 
 * wires
 Cw_pg pg vss 6f ; wire estimate
 Cw_cas cas vss 3f ; wire estimate
-Cw_c1 c1 vss 4f ; wire estimate
-Cw_c2 c2 vss 4f ; wire estimate
-Cw_e2 e2 vss 4f ; wire estimate
+Cw_c1 c1 vss 12f ; wire estimate, spans the npn array
+Cw_c2 c2 vss 12f ; wire estimate, spans the npn array
+Cw_e2 e2 vss 12f ; wire estimate, spans the npn array
 Cw_vx vx vss 5f ; wire estimate
 Cw_vbe vbe vss 5f ; wire estimate
 Cw_ibias_ota1 ibias_ota1 vss 10f ; wire estimate
