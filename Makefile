@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench pending clean
+.PHONY: all setup test pytest signoff conversion bench pending clean layout
 
 all: test
 
@@ -39,3 +39,11 @@ bench:
 
 clean:
 	rm -rf build
+
+# both drawn cells into build/layout
+KLAYOUT ?= klayout
+LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/ptat_core.py
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/bjt_frontend.py

@@ -48,9 +48,4 @@ XQD9 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD10 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD11 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
 XQD12 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-
-* wires
-Cw_e2 e2 vss 3f ; wire estimate
-Cw_vx vx vss 3f ; wire estimate
-Cw_vbe vbe vss 2f ; wire estimate
 .ends bjt_frontend
