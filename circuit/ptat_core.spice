@@ -154,18 +154,4 @@ XMNS3 inject enable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.6
 * drive ready
 XMPR ready start vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the route to ls_down
 XMNR ready start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
-
-* wires
-Cw_pg pg vss 6f ; wire estimate
-Cw_cas cas vss 3f ; wire estimate
-Cw_c1 c1 vss 12f ; wire estimate, spans the npn array
-Cw_c2 c2 vss 12f ; wire estimate, spans the npn array
-Cw_e2 e2 vss 12f ; wire estimate, spans the npn array
-Cw_vx vx vss 5f ; wire estimate
-Cw_vbe vbe vss 5f ; wire estimate
-Cw_ibias_ota1 ibias_ota1 vss 10f ; wire estimate
-Cw_ibias_ota2 ibias_ota2 vss 10f ; wire estimate
-Cw_ready ready vss 10f ; wire estimate
-Cw_enable enable vss 5f ; wire estimate
-Cw_enable_b enable_b vss 3f ; wire estimate
 .ends ptat_core
