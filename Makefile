@@ -17,7 +17,7 @@ pytest: setup
 	$(PYTHON) -m pytest -v tests
 
 # every configuration in signoff/, then the open items
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
