@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench pending clean layout
+.PHONY: all setup test pytest signoff conversion bench pending clean layout layout_png
 
 all: test
 
@@ -47,3 +47,7 @@ LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
 	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/ptat_core.py
 	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/bjt_frontend.py
+
+# small PNGs of both drawn cells, committed beside their scripts
+layout_png: layout
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/snapshot.py
