@@ -106,9 +106,7 @@ for row in range(NPN_ROWS):
 
 NPN_TOP = NPN_Y + (NPN_ROWS - 1) * NPN_PITCH_Y + 1.9 + len(npn_nets) * TRACK_PITCH
 
-# MOS rows, bottom to top
-# A row holds chains. A chain is (kind, w, l, gate net, diffusion nets left to right);
-# its devices share diffusion, and None marks a node with no wire of its own.
+# split the mirror row with well ties
 def mirror_row(drains):
     halves = [("pmosHV", "4u", "8u", "vdda" if net == "vdda" else "pg", [net, "vdda"]) for net in drains]
     tie = ("ntap", "vdda")
@@ -118,6 +116,10 @@ def mirror_row(drains):
 # mirror halves, point-symmetric about the centre of the two rows, dummies at the ends
 mirror_a = ["vdda", "ibias_ota1", "vx", "copy", "cas", "pg", "vbe", "vx", "ibias_ota2", "vdda"]
 mirror_b = ["vdda", "ibias_ota2", "vx", "vbe", "pg", "cas", "copy", "vx", "ibias_ota1", "vdda"]
+
+# MOS rows, bottom to top
+# A row holds chains. A chain is (kind, w, l, gate net, diffusion nets left to right).
+# Its devices share diffusion, and None marks a node with no wire of its own.
 rows = [
     ("nmos", [
         ("nmosHV", "8u", "2u", "cas", ["c1", "cas"]),
@@ -217,7 +219,6 @@ for number, (kind, items, height, gates, diffusions) in enumerate(plans):
     previous_gates = gates
 for index, net in enumerate(previous_gates):
     track_y[(("mos", len(plans)), net)] = y + 0.8 + index * TRACK_PITCH
-TOP_Y = y + 0.8 + len(previous_gates) * TRACK_PITCH
 
 # place the MOS rows and wire them to their channels
 for number, (kind, items, height, gates, diffusions) in enumerate(plans):
@@ -293,8 +294,8 @@ for (channel, net), points in landings.items():
 for net, x in trunk_x.items():
     ys = [track_y[(channel, net)] for channel in channels_of[net]]
     box(METAL3, x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-    box(METAL3_PIN, x - 0.2, min(ys) - 0.2, x + 0.2, min(ys) + 0.2)
     if net in PORTS:
+        box(METAL3_PIN, x - 0.2, min(ys) - 0.2, x + 0.2, min(ys) + 0.2)
         top.shapes(METAL3_PIN).insert(pya.DText(net, x, min(ys)))
 
 # give enable_b a pad of its own
