@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench pending clean
+.PHONY: all setup test pytest signoff conversion bench pending clean layout layout_png
 
 all: test
 
@@ -17,7 +17,7 @@ pytest: setup
 	$(PYTHON) -m pytest -v tests
 
 # every configuration in signoff/, then the open items
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -39,3 +39,15 @@ bench:
 
 clean:
 	rm -rf build
+
+# both drawn cells into build/layout
+KLAYOUT ?= klayout
+LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/ptat_core.py
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/bjt_frontend.py
+
+# small PNGs of both drawn cells, committed beside their scripts
+layout_png: layout
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/snapshot.py
