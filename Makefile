@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench pending clean layout layout_png
+.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png
 
 all: test
 
@@ -36,6 +36,10 @@ conversion:
 # any bench at one corner: make bench BENCH=startup CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim signoff/gimtherm.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# each block's shortest bench at the crossings the corners miss, outside CI
+crossings: layout
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build

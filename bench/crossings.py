@@ -1,0 +1,78 @@
+# Crossings run, outside CI
+
+import datetime
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "bench/crossings.toml"
+REPORT = os.path.join(ROOT, "doc", "crossings.rst")
+
+# each block's shortest bench at the crossings of process, supply, temperature and passives
+RUNS = [
+    ("analog blocks", ["startup", "frontend", "stability", "errcharge", "errcharge_strobing", "strobe"],
+     ["ss_hot_low", "ff_cold_low", "tt_passives_wcs", "tt_passives_bcs"]),
+    ("comparator and level shifters", ["comparator", "strobe"], ["sf_cold_low", "fs_cold_low"]),
+]
+
+CORNERS = {
+    "ss_hot_low": "ss MOS, wcs passives and HBT, 3.0 V, vddd 1.08 V, 140 °C",
+    "ff_cold_low": "ff MOS, bcs passives and HBT, 3.0 V, vddd 1.08 V, -20 °C",
+    "tt_passives_wcs": "tt MOS, wcs passives and HBT, 3.3 V, vddd 1.2 V, 27 °C",
+    "tt_passives_bcs": "tt MOS, bcs passives and HBT, 3.3 V, vddd 1.2 V, 27 °C",
+    "sf_cold_low": "sf MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C",
+    "fs_cold_low": "fs MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C",
+}
+
+
+def run(title, benches, corners, index):
+    out = os.path.join("build", "crossings", str(index))
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
+               "-j", str(min(6, os.cpu_count() or 1)), "--out", out]
+    print(f"crossings: {title}: {' '.join(command)}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
+    for line in lines:
+        print(f"  {line}", flush=True)
+    return command, done.returncode, lines
+
+
+def write_report(results):
+    today = datetime.date.today().isoformat()
+    text = [
+        "Crossings",
+        "=========",
+        "",
+        f"The run below was made on {today} by ``make crossings`` on the schematic benches of",
+        "``signoff/gimtherm.toml`` with the drawn core extracted, at the crossings of the specification's",
+        "ranges that the three sign-off corners do not reach. Every line is printed by ``signoff sim``;",
+        "a missed row says so in its own line.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Crossing",
+        "     - Process, passives, supply and temperature",
+    ]
+    for name, words in CORNERS.items():
+        text += [f"   * - {name}", f"     - {words}"]
+    for title, command, code, lines in results:
+        text += ["", title, "-" * len(title), "", f"``{' '.join(command)}`` ended with exit code {code}.", "", "::", ""]
+        text += [f"    {line}" for line in lines]
+    with open(REPORT, "w") as handle:
+        handle.write("\n".join(text) + "\n")
+    print(f"crossings: wrote {REPORT}", flush=True)
+
+
+def main():
+    results = []
+    for index, (title, benches, corners) in enumerate(RUNS):
+        command, code, lines = run(title, benches, corners, index)
+        results.append((title, command, code, lines))
+    write_report(results)
+    return 0 if all(code == 0 for _, _, code, _ in results) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
