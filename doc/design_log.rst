@@ -104,3 +104,51 @@ terminals all sit on vss, in both ptat_core and bjt_frontend; they are the first
 failure and for the stops of the transient above.
 
 *Fix.* None yet. density_mismatch stays in signoff/pending.
+
+VX crossed VBE at 121.9 °C after the npn13G2 units were multiplied
+------------------------------------------------------------------
+
+*Failure.* With Q1 and Q3 of four npn13G2 units each and Q2 of forty, and RX still at 13.5 units, the
+frontend bench (schematic, tt) put the crossing of VX and VBE at 121.9 °C.
+
+*Cause.* Q3 of four units runs at a quarter of the current density, so its VBE is about
+VT·ln(4) = 36 mV lower at every temperature.
+
+*Fix.* RX is 12 units in series with a parallel group of four (12.25 units), which moves the
+crossing to 140.3 °C at tt, 143.8 °C at ss_cold and 138.2 °C at ff_hot. The bench sweeps to 160 °C,
+because at 140 °C the crossing at tt had not yet been reached.
+
+The detector sink drew 1.2 µA in place of 0.8 µA
+-----------------------------------------------
+
+*Failure.* The detector sink, rebuilt from devices inside the geometry range of the hv MOS card
+(0.3 µm by 10 µm in series), drew 1.22 µA with eight devices in a test run of the start-up bench.
+
+*Cause.* At 0.3 µm the narrow-channel effect of the card gives more current per square than the
+0.5 µm by 50 µm devices it replaced.
+
+*Fix.* Twelve devices in series, about 0.8 µA.
+
+The drawn core failed DRC in five rules
+---------------------------------------
+
+*Failure.* The first drafts of the two layout scripts failed the kit's KLayout deck in M1.b, Cnt.b,
+TGO.a, M1.d and LU.a.
+
+*Cause and fix.* The first wiring track above the npn13G2 rows sat too close to the collector strip
+(moved 0.4 µm). A 2 µm ptap1 PCell had bad contact spacing (the default size is used). The thick
+oxide was sized from the MOS rows and missed the taller substrate ties (sized from the whole row).
+The shared nodes of the 0.3 µm stacks were under the Metal1 minimum area (strips widened). The
+mirror rows needed an N-well tie every two or three halves.
+
+The circuit fault stopped failing once the core was simulated as extracted
+---------------------------------------------------------------------------
+
+*Failure.* A planted fault that shorted one R1 unit in the schematic no longer failed any row once
+the gimtherm benches simulated the extracted core.
+
+*Cause.* With a layout key, signoff simulates the netlist extracted from the layout, so a
+schematic-only change never reaches the benches.
+
+*Fix.* The circuit fault (a mirror half wired to vx) is planted in both the schematic and the
+layout script, and the fault's build remakes the layout.

@@ -3,8 +3,10 @@ Design review
 
 The plan was broken against concrete cases before any circuit was drawn: headroom, range, stability
 and start-up at the worst corner with real loads, the sequences of the logic, and the CPU time of the
-longest run. Each finding below was fixed in the plan. The last column names the bench, test or run
-that covers it, or says plainly that it has not been run yet.
+longest run. Findings R1 to R7 were fixed in the plan. Findings R8 to R15 came from the review of the
+first transistor-level conversion, where netlists, benches and single-block simulations were read the
+same way. The last column names the bench, test or run that covers each finding, or says plainly
+that it has not been run yet.
 
 .. list-table::
    :header-rows: 1
@@ -73,9 +75,57 @@ that covers it, or says plainly that it has not been run yet.
        drawn core's DRC or LVS.
      - medium
      - The drawn core gets a configuration of its own, of kind analog, holding ptat_core and
-       bjt_frontend together. Its start-up and collector-voltage rows run on the extracted netlist
-       at every corner.
-     - not run yet: the core is not drawn, so the analog configuration stands in signoff/pending
+       bjt_frontend together, whose start-up row runs on the extracted netlists at every corner.
+       In gimtherm the two cells carry layout keys, so collector_voltage runs on the extracted core.
+     - ``signoff run signoff/gimtherm_core.toml``: DRC, LVS and ``startup_extracted`` at tt, ss_cold
+       and ff_hot; ``startup`` and ``collector_voltage`` of gimtherm on the extracted core
+   * - R9
+     - The conversion ran as up to nine restarted segments, and v1 and v2 differed by up to 4.9 mV
+       where two segments overlapped, about 10 fC on Cf1.
+     - high
+     - One transient per conversion, with no restart and no initial condition from another run.
+     - conversion bench (``bench/conversion.py``), one transient for every corner, preset and sample
+   * - R10
+     - phase_gen alone stopped with "timestep too small", and in the whole circuit its slow chains
+       took 370 of the 427 points of a cycle, so one conversion cost 17 minutes.
+     - high
+     - A phase generator with RC delay elements of the kit's rppd and cap_cmim and a few gate
+       stages per phase, the integrators' run chains replaced by one run sequence in phase_gen,
+       and on-chip decoupling of vdda.
+     - CPU time of one conversion at tt and ss_cold, and of the whole of CI, recorded in the README
+   * - R11
+     - Four of five mismatch samples found no operating point.
+     - high
+     - The conversion bench sets a nodeset of every node from the nominal operating point of the
+       same corner, computed in the same bench.
+     - ``density_mismatch`` row, five samples at tt
+   * - R12
+     - With Q1 and Q3 one npn13G2 unit each, the kit's 10 % area sigma spread VX/(VX+VBE) by 0.012,
+       about 10 °C.
+     - medium
+     - Q1 and Q3 are four units each and Q2 forty, in common-centroid arrays, and RX is re-sized
+       for the crossing at 140 °C.
+     - stretch row ``ratio_spread`` (conversion bench, five samples); the model_mismatch bench is
+       not built yet
+   * - R13
+     - phase_gen started from its operating point with run low could hold its run latch midway.
+     - low
+     - run low clears the run latch directly, so the operating point has one solution.
+     - strobe bench: latch state and vdda current before the first clock, every corner
+   * - R14
+     - Without mismatch, the operating point of the conversion circuit failed at points inside the
+       ranges that the corners miss.
+     - high
+     - The same robust operating point as R11, shown over the ranges.
+     - ``op_failures`` row (operating_point bench, -20 to 140 °C in 20 °C steps at 3.0, 3.3 and
+       3.6 V, every corner)
+   * - R15
+     - Devices lay outside the geometry range of the kit's hv MOS card (50 µm channels in ls_up and
+       the core's detector sink, the 15 µm injector, 16 µm folding sources).
+     - medium
+     - Series stacks and fingers within the range.
+     - ``tests/test_device_range.py``, which reads circuit/ and fails on any sg13_hv device outside
+       the range
 
 The npn13G2 card covers VBE from 0.65 to 0.96 V and temperatures up to 125 °C. At 140 °C the pair runs
 near 0.48 to 0.57 V, so every figure there is extrapolated in bias and temperature. A plain offset trim
