@@ -26,8 +26,9 @@ XM2 foldb inn tail vss sg13_hv_nmos w=10u l=1u ng=1 as=3p ad=3p ps=20.6u pd=20.6
 * wide for gm in weak inversion, 1u for matching at a small folding-node load
 
 * folding sources
-XMPSA folda vbp vdda vdda sg13_hv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
-XMPSB foldb vbp vdda vdda sg13_hv_pmos w=16u l=4u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XMPSA folda vbp vdda vdda sg13_hv_pmos w=16u l=4u ng=2 as=4.8p ad=3.04p ps=33.2u pd=16.76u
+XMPSB foldb vbp vdda vdda sg13_hv_pmos w=16u l=4u ng=2 as=4.8p ad=3.04p ps=33.2u pd=16.76u
+* two 8u fingers on a shared inner drain stay inside the card's width and halve the drain junction
 
 * pmos cascodes
 XMPCA mira vbpc folda vdda sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
