@@ -327,9 +327,12 @@ def point(env, header, temp, vdd, logic, nodeset, name):
     return judge(env, log, values, temp, vdd, logic), values, found, seconds
 
 
-def grid(env):
-    points = [(temp, vdd) for vdd in SUPPLIES for temp in TEMPERATURES]
+def grid(env, mismatch):
+    """The nominal circuit runs the whole grid, a mismatch sample only its corner's own point."""
     own = (env["temp"], env["vdd"])
+    if mismatch:
+        return [own]
+    points = [(temp, vdd) for vdd in SUPPLIES for temp in TEMPERATURES]
     if not any(abs(temp - own[0]) < 1e-9 and abs(vdd - own[1]) < 1e-9 for temp, vdd in points):
         points.append(own)
     return points
@@ -345,12 +348,13 @@ def main():
     except (BenchError, OSError) as error:
         print(f"operating_point: {error}", file=sys.stderr)
         return 1
-    print(f"operating point of the conversion circuit at {len(grid(env))} points, "
+    points = grid(env, nominal is not None)
+    print(f"operating point of the conversion circuit at {len(points)} points, "
           f"{len(logic)} logic nodes checked, {'mismatch sample with a nominal nodeset' if nominal else 'nominal'}",
           flush=True)
 
     failures, total, corner_values = 0, 0.0, None
-    for index, (temp, vdd) in enumerate(grid(env)):
+    for index, (temp, vdd) in enumerate(points):
         label = f"{temp:g} C, {vdd:g} V"
         try:
             nodeset = None
