@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench pending clean
+.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png
 
 all: test
 
@@ -17,7 +17,7 @@ pytest: setup
 	$(PYTHON) -m pytest -v tests
 
 # every configuration in signoff/, then the open items
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -29,13 +29,29 @@ pending:
 
 test: pytest signoff pending
 
-# one transistor-level conversion at 27 C
+# one transistor-level conversion at 27 C, no mismatch, latch preset to 0
 conversion:
-	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner $(CORNER)
+	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner tt --samples 0 --at latch_preset=0
 
 # any bench at one corner: make bench BENCH=startup CORNER=ss_cold
 bench:
-	$(SIGNOFF) sim signoff/gimtherm.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/gimtherm.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# each block's shortest bench at the crossings the corners miss, outside CI
+crossings: layout
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build
+
+# both drawn cells into build/layout
+KLAYOUT ?= klayout
+LAYOUT_ENV = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout:
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/ptat_core.py
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/bjt_frontend.py
+
+# small PNGs of both drawn cells, committed beside their scripts
+layout_png: layout
+	$(LAYOUT_ENV) $(KLAYOUT) -zz -r layout/snapshot.py
