@@ -11,8 +11,9 @@ REPORT = os.path.join(ROOT, "doc", "crossings.rst")
 
 # each block's shortest bench at the crossings of process, supply, temperature and passives
 RUNS = [
-    ("analog blocks", ["startup", "frontend", "stability", "errcharge", "errcharge_strobing", "strobe"],
+    ("core, front end, OTA and phase generator", ["startup", "frontend", "stability", "strobe"],
      ["ss_hot_low", "ff_cold_low", "tt_passives_wcs", "tt_passives_bcs"]),
+    ("integrator1", ["errcharge", "errcharge_strobing"], ["ss_hot_low", "ff_cold_low", "tt_passives_wcs", "tt_passives_bcs"]),
     ("comparator and level shifters", ["comparator", "strobe"], ["sf_cold_low", "fs_cold_low"]),
 ]
 
@@ -29,22 +30,24 @@ CORNERS = {
 def run(title, benches, corners, index):
     out = os.path.join("build", "crossings", str(index))
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
-               "-j", str(min(6, os.cpu_count() or 1)), "--out", out]
+               "-j", os.environ.get("CROSSINGS_JOBS", "4"), "--out", out]
     print(f"crossings: {title}: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
     for line in lines:
         print(f"  {line}", flush=True)
+    today = datetime.date.today().isoformat()
+    with open(os.path.join(ROOT, out + ".summary"), "w") as handle:
+        handle.write("\n".join([today, str(done.returncode), " ".join(command)] + lines) + "\n")
     return command, done.returncode, lines
 
 
 def write_report(results):
-    today = datetime.date.today().isoformat()
     text = [
         "Crossings",
         "=========",
         "",
-        f"The run below was made on {today} by ``make crossings`` on the schematic benches of",
+        "The runs below were made by ``make crossings`` on the schematic benches of",
         "``signoff/gimtherm.toml`` with the drawn core extracted, at the crossings of the specification's",
         "ranges that the three sign-off corners do not reach. Every line is printed by ``signoff sim``;",
         "a missed row says so in its own line.",
@@ -57,21 +60,42 @@ def write_report(results):
     ]
     for name, words in CORNERS.items():
         text += [f"   * - {name}", f"     - {words}"]
-    for title, command, code, lines in results:
-        text += ["", title, "-" * len(title), "", f"``{' '.join(command)}`` ended with exit code {code}.", "", "::", ""]
+    for title, date, command, code, lines in results:
+        text += ["", title, "-" * len(title), ""]
+        if code is None:
+            text += ["Not run yet."]
+            continue
+        text += [f"Run on {date}: ``{' '.join(command)}`` ended with exit code {code}.", "", "::", ""]
         text += [f"    {line}" for line in lines]
     with open(REPORT, "w") as handle:
         handle.write("\n".join(text) + "\n")
     print(f"crossings: wrote {REPORT}", flush=True)
 
 
+def recorded(index):
+    """The date, exit code, command and lines of an earlier run of the same group, if any."""
+    path = os.path.join(ROOT, "build", "crossings", f"{index}.summary")
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        date, code, command, *lines = handle.read().splitlines()
+    return date, int(code), command.split(), lines
+
+
 def main():
+    chosen = set(sys.argv[1:])
     results = []
     for index, (title, benches, corners) in enumerate(RUNS):
-        command, code, lines = run(title, benches, corners, index)
-        results.append((title, command, code, lines))
+        if not chosen or str(index) in chosen:
+            run(title, benches, corners, index)
+        earlier = recorded(index)
+        if earlier is None:
+            results.append((title, "not run", ["signoff", "sim", CONFIG, *benches], None, []))
+        else:
+            date, code, command, lines = earlier
+            results.append((title, date, command, code, lines))
     write_report(results)
-    return 0 if all(code == 0 for _, _, code, _ in results) else 1
+    return 0 if all(code == 0 for _, _, _, code, _ in results) else 1
 
 
 if __name__ == "__main__":

@@ -84,12 +84,9 @@ showed:
   separate supply for the core, 1 mΩ supply resistance, a buffered clock) moved the stop as well;
   some single runs passed 40 µs, and the same change with the clock shifted by 0.25 to 0.75 ns failed.
 
-*Fix.* The conversion bench (bench/conversion.py) runs the transient in segments. When a segment
-stops, the next one starts from the last quiet moment before the stop (clock low, 400 ns into the
-integrate phase, no edge), with every node voltage of that moment as its initial condition and the
-clock and run sources shifted to the same time. Where the two segments overlap, the bench compares
-v1 and v2 and prints the largest difference as restart_mismatch_mv. The cause stays open for the
-next work on the circuit.
+*Fix.* None that holds. The segmented bench that restarted a stopped transient from the last quiet
+moment was removed, because where two segments overlapped v1 and v2 differed by up to 4.9 mV, about
+10 fC on Cf1. The cause was found later (the entry on the redesigned phase generator below).
 
 The operating point of the mismatch samples fails
 -------------------------------------------------
@@ -152,3 +149,52 @@ schematic-only change never reaches the benches.
 
 *Fix.* The circuit fault (a mirror half wired to vx) is planted in both the schematic and the
 layout script, and the fault's build remakes the layout.
+
+The redesigned phase generator did not end the stops
+----------------------------------------------------
+
+*Failure.* phase_gen was rebuilt with a few gate stages a phase and RC delay elements of rppd and
+cap_cmim (p1e to p1 and p2e to p2 through 20 kΩ into 0.2 pF, hold-offs through 40 kΩ into 0.45 pF),
+the integrators' run chains became one run sequence in phase_gen (store, reset, join), and vdda got
+10 pF of cap_cmim beside phase_gen and 5 pF beside the comparator. The conversion at tt still
+stopped with "timestep too small" at the strobe fall, at 12.5, 22.0 and 5.0 µs for clock shifts of
+0, 0.25 and 0.5 ns. The variants tried, each at two or three shifts: vntol 10 µV, itl4 40, both
+together, a separate ideal supply for phase_gen and ls_up, an ideal clk_hv, 1 kΩ in series with the
+strobe, an RC-shaped or slow strobe fall, a dummy source with breakpoints 12 and 16.5 ns after the
+edges, and a strobe held through p1. Each moved the stop, and none finished. With the comparator's
+strobe taken from a pulse source through 1 kΩ (a diagnostic, never the product) the whole 130 µs ran
+at tt (D = 3029, 0.003 %, 41,331 accepted and 15,694 rejected points, 519 CPU s).
+
+*Cause.* Found with a Verilog-A probe that prints every node at every Newton iteration, attached to
+all 251 plain nodes without moving the stops. Within one ordinary step of 0.45 to 1.2 ns, Newton
+runs away at a high-impedance node: the comparator's decide_zero and stage_p while the strobe falls,
+phase_gen's strobe stack (stb_top, strobe_n, stb_mid1, stb_mid2) at the start of the p1 fall, or
+integrator1's steering gates (na, gvss). The kit's PSP103 is loaded as OSDI and has no voltage
+limiting, so the node jumps tens of volts in two or three iterations and reaches NaN within 25 to 55.
+ngspice's OSDI load evaluates at the last iterate and makes no prediction, so every retry at a
+shorter step starts from the NaN, and the step falls to 2.5e-20 s. After a step rejected for
+truncation error the retry also starts from the rejected, later solution. npn13G2 Q1 is named only
+because VBIC is the first model with a current convergence check.
+
+*Fix.* None found yet. Capping the step at 1 ns cut the rejected points from 29 % to 8.5 % and
+finished one clock shift (130.1 µs, D = 3029, 1080 CPU s) but stopped at another (60.0 µs), and a
+shunt capacitance on every node of 0.01, 1 and 10 fF (cshunt) moved the stop to 3.5, 6.5 and
+19.5 µs. The conversion rows stay in signoff/pending with this evidence. The lead for the next
+attempt is a phase generator whose regenerative transitions all fall within about a nanosecond of a
+clock edge, where the step is still short, and a stronger strobe pull-down.
+
+The operating point of the conversion circuit fails over temperature and supply
+------------------------------------------------------------------------------
+
+*Failure.* The operating_point bench found no plain operating point at 5 of the 27 points of
+temperature and supply at tt, 4 at ss_cold and 1 at ff_hot (first phase generator), and 7 at tt
+with the present one. Every point, even a converging one, needs gmin stepping, and the nominal
+nodeset did not rescue mismatch sample 4 at tt, because ngspice applies a nodeset only in the first
+Newton pass.
+
+*Cause.* Each half converges alone (the core and front end, or the modulator with the core replaced
+by resistors), and so does the whole circuit with the integrators' OTA replaced by a stand-in. The
+OTA alone never converges on its first Newton pass, while its bias network alone does at once.
+Deriving its NMOS cascode gate from a divider gave 0 failures at tt and still failed at ff_hot.
+
+*Fix.* See the entry below, or signoff/pending where it is still open.
