@@ -29,30 +29,23 @@ XT2P top p2_b vcm vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd
 
 * bottom plate to vcm on p1e
 XS1N bot p1e vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XS1P bot p1e_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XD1N bot p1e_b bot vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XD1P bot p1e bot vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-* small, equal n and p at vcm so that their charges cancel; half-size dummies
+* NMOS alone on bot, sum and inn: at 140 C a PMOS drain into its vdda well leaks about
+* 14 pA per um of width, a hundred times the NMOS, and that current integrates on Cf1.
+* The half-size dummies take back the channel charge that the switch leaves on its side.
 
 * bottom plate to summing node on p2e
 XS2N bot p2e sum vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XS2P bot p2e_b sum vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XD2N sum p2e_b sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XD2P sum p2e sum vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XD3N bot p2e_b bot vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XD3P bot p2e bot vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * offset storage while run is low, opens first
 XSZN out store inn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XSZP out store_b inn vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XDZN inn store_b inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XDZP inn store inn vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * summing node and feedback plate to vcm while run is low
 XSSN sum reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XSSP sum reset_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XDSN sum reset_b sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
-XDSP sum reset sum vdda sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XSFN fb reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XSFP fb reset_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
