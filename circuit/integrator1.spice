@@ -68,8 +68,11 @@ XD2N sum p2e_b sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2
 XD3N bot p2e_b bot vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * offset storage while run is low, opens first
-XSZN out store inn vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+XSZN out store inn vss sg13_hv_nmos w=0.68u l=0.45u ng=1 as=0.204p ad=0.204p ps=1.96u pd=1.96u
 XDZN inn store_b inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* The switch is wider than twice its dummy because on the slow store edge the ota output
+* takes more than half of its channel charge. Any charge left on inn shifts the summing
+* node from vcm, and the bottom plate then carries that shift into the integrator every cycle.
 
 * summing node and feedback plate to vcm while run is low
 XSSN sum reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
