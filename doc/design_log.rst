@@ -198,3 +198,24 @@ OTA alone never converges on its first Newton pass, while its bias network alone
 Deriving its NMOS cascode gate from a divider gave 0 failures at tt and still failed at ff_hot.
 
 *Fix.* See the entry below, or signoff/pending where it is still open.
+
+Integrator1's error charge grew at 140 °C and with the new phase generator
+--------------------------------------------------------------------------
+
+*Failure.* With the redesigned phase generator the errcharge bench gave -0.126 fC a cycle at tt and
+-0.391 fC at ff_hot against ±0.1 fC, bit 0 the worse case, and the strobing comparator added under
+0.005 fC.
+
+*Cause.* Two causes, found by probing v1, the summing node, the offset-storage node and both plates
+of Cs1 at each edge. The store dummy took back more charge than the store switch left on the
+storage node, because the OTA output takes more than half of the channel charge on the slow store
+edge, so the summing node sat 57 µV below vcm through the run and the bottom plate carried Cs1 times
+that every cycle. At 140 °C every PMOS drain leaks about 14 pA for each micrometre of width into its
+well, a hundred times an NMOS, and the complementary switches on the summing node, the bottom plate
+and the storage node drifted v1 through the run.
+
+*Fix.* NMOS-only switches, each with a half-size NMOS dummy, on the bottom plate, the summing node
+and the storage node of both integrators (the feedback-plate switches stay complementary), and the
+store switch at 0.68 µm against its 0.3 µm dummy. A store switch of 0.6 µm left -0.12 fC at ff_hot
+and one of 0.8 µm +0.08 fC at tt. The rows now read -0.010 fC at tt, +0.014 fC at ss_cold and
+-0.040 fC at ff_hot, and -0.016, +0.010 and -0.046 fC with the comparator strobing.

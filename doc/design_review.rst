@@ -36,17 +36,17 @@ that it has not been run yet.
      - Switch charge at integrator1 was not budgeted. One minimum bottom-plate switch leaves 0.4 to
        0.6 fC a cycle, 0.13 % of mu at -20 °C.
      - high
-     - Complementary switches with half-size dummies, bottom-plate switch opened first at vcm,
-       0.1 fC budgeted.
-     - ``error_charge_integrator1`` row (errcharge bench, inputs grounded, bit fixed) at every corner;
-       met at tt and ss_cold, missed at ff_hot (-0.263 fC) and listed in signoff/pending
+     - Bottom-plate switch opened first at vcm, half-size dummies, 0.1 fC budgeted. The switches on
+       the bottom plate, the summing node and the offset-storage node are NMOS alone, because a PMOS
+       drain leaks into its well about a hundred times more than an NMOS at 140 °C.
+     - ``error_charge_integrator1`` row (errcharge bench, inputs grounded, bit fixed) at every corner
    * - R4
      - A strobe at the rising clk edge could change the bit, or kick v1 through the feed-forward
        pair, before p2e opened, about 0.26 % of mu at -20 °C.
      - medium
      - The strobe is derived from the falling p2e, inside the non-overlap gap.
-     - ``strobe_delay`` and ``strobe_while_run_low`` rows (strobe bench) at every corner. The
-       error-charge bench with the comparator strobing is not run yet.
+     - ``strobe_delay`` and ``strobe_while_run_low`` rows (strobe bench) and ``errcharge_strobing``
+       row (integrator1's error charge with the comparator strobing every cycle) at every corner
    * - R5
      - An offset d at integrator2's input shifts mu by 2d/(a1·(VX+VBE)·129), 0.09 % at -20 °C for
        10 mV.
