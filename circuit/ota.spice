@@ -26,9 +26,12 @@ XM2 foldb inn tail vss sg13_hv_nmos w=10u l=1u ng=1 as=3p ad=3p ps=20.6u pd=20.6
 * wide for gm in weak inversion, 1u for matching at a small folding-node load
 
 * folding sources
-XMPSA folda vbp vdda vdda sg13_hv_pmos w=16u l=4u ng=2 as=4.8p ad=3.04p ps=33.2u pd=16.76u
-XMPSB foldb vbp vdda vdda sg13_hv_pmos w=16u l=4u ng=2 as=4.8p ad=3.04p ps=33.2u pd=16.76u
-* two 8u fingers on a shared inner drain stay inside the card's width and halve the drain junction
+XMPSA folda vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=2 as=6p ad=3.8p ps=41.2u pd=20.76u
+XMPSB foldb vbp vdda vdda sg13_hv_pmos w=20u l=4u ng=2 as=6p ad=3.8p ps=41.2u pd=20.76u
+* Each source carries 1.25 times the whole tail current, so a cascode branch keeps a quarter of it
+* with the pair fully steered. At 1.0 times the branch starved and left mira or out on nothing
+* but leakage, which the operating point could not solve from zero.
+* two 10u fingers on a shared inner drain stay inside the card's width and halve the drain junction
 
 * pmos cascodes
 XMPCA mira vbpc folda vdda sg13_hv_pmos w=8u l=1u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
