@@ -59,7 +59,21 @@ Run on 2026-12-25: ``signoff sim bench/crossings.toml startup frontend stability
 integrator1
 -----------
 
-Not run yet.
+Run on 2026-12-25: ``signoff sim bench/crossings.toml errcharge errcharge_strobing --corner ss_hot_low,ff_cold_low,tt_passives_wcs,tt_passives_bcs --samples 0 -j 4 --out build/crossings/1`` ended with exit code 0.
+
+::
+
+    errcharge ss_hot_low: start=1.4999..1.4999, stop=1.4999..1.5, p2e_end=4.0019e-06, p1e_begin=4.0277e-06..4.0277e-06, error_charge_bit0_fc=-0.0029, error_charge_bit1_fc=0.0015, error_charge_fc=-0.0029
+    errcharge ff_cold_low: start=1.4999..1.4999, stop=1.4999..1.5001, p2e_end=4.0016e-06, p1e_begin=4.0184e-06, error_charge_bit0_fc=-0.0026, error_charge_bit1_fc=0.0205, error_charge_fc=0.0205
+    errcharge tt_passives_wcs: start=1.6499..1.6499, stop=1.6499..1.65, p2e_end=4.0017e-06, p1e_begin=4.0257e-06, error_charge_bit0_fc=-0.0049, error_charge_bit1_fc=0.0111, error_charge_fc=0.0111
+    errcharge tt_passives_bcs: start=1.6499..1.6499, stop=1.6497..1.6499, p2e_end=4.0017e-06, p1e_begin=4.0187e-06..4.0187e-06, error_charge_bit0_fc=-0.0162, error_charge_bit1_fc=0.0036, error_charge_fc=-0.0162
+    errcharge_strobing ss_hot_low: start=1.4999..1.4999, stop=1.4999..1.4999, p2e_end=4.0019e-06, p1e_begin=4.0277e-06, error_charge_bit0_fc=-0.0037, error_charge_bit1_fc=0.0008, error_charge_fc=-0.0037, strobes_bit0=20, strobes_bit1=20
+    errcharge_strobing ff_cold_low: start=1.4999..1.4999, stop=1.4998..1.5, p2e_end=4.0016e-06, p1e_begin=4.0184e-06..4.0184e-06, error_charge_bit0_fc=-0.0103, error_charge_bit1_fc=0.0122, error_charge_fc=0.0122, strobes_bit0=20, strobes_bit1=20
+    errcharge_strobing tt_passives_wcs: start=1.6499..1.6499, stop=1.6498..1.65, p2e_end=4.0017e-06, p1e_begin=4.0257e-06..4.0257e-06, error_charge_bit0_fc=-0.0103, error_charge_bit1_fc=0.0055, error_charge_fc=-0.0103, strobes_bit0=20, strobes_bit1=20
+    errcharge_strobing tt_passives_bcs: start=1.6499..1.6499, stop=1.6497..1.6499, p2e_end=4.0017e-06, p1e_begin=4.0187e-06..4.0187e-06, error_charge_bit0_fc=-0.0228, error_charge_bit1_fc=-0.0033, error_charge_fc=-0.0228, strobes_bit0=20, strobes_bit1=20
+    row error_charge_integrator1, met on the schematic: 0.0205 fC (at least -0.1, at most 0.1) at ff_cold_low; 4 values from -0.0162 to 0.0205
+    row errcharge_strobing, met on the schematic: -0.0228 fC (at least -0.1, at most 0.1) at tt_passives_bcs; 4 values from -0.0228 to 0.0122
+    Not a sign-off. Schematic of phase_gen, ota, comparator; runs in build/crossings/1/spec
 
 comparator and level shifters
 -----------------------------

@@ -14,10 +14,13 @@ and a cascade of two counters turns the 128 bits into D = 0 to 8256, mu = D / 82
 140 °C. The analog side runs from vdda (3.0 to 3.6 V) with sg13_hv devices, wakes in microseconds
 and sleeps with every branch off.
 
-This first cut holds the whole analog circuit at transistor level (schematic, not drawn). The
-sequencer and decimator, the real-number model, the layout and the flow are not built yet; until the
-logic lands the benches drive clk, enable and run as 1.2 V signals through 1 kΩ with 1 ns edges, and
-the measurement code (measure/) decimates the recorded bit the way the counter cascade will.
+The whole analog circuit is at transistor level. The PTAT core and the bipolar front end are drawn
+(layout/, klayout.db scripts that place the kit's PCells), DRC-clean and LVS-matched, and every bench
+of ``signoff/gimtherm.toml`` simulates them from their extracted netlists; the other blocks are
+simulated from their schematics. The sequencer and decimator, the real-number model and the flow are
+not built yet. Until the logic lands the benches drive clk, enable and run as 1.2 V signals through
+1 kΩ with 1 ns edges, and the measurement code (measure/) decimates the recorded bit the way the
+counter cascade will.
 
 Block diagram
 -------------
@@ -32,7 +35,11 @@ Block diagram
 ```
 
 One block a file in circuit/: ptat_core, bjt_frontend, ota, integrator1, integrator2, comparator,
-phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog.
+phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog. Q1 is four npn13G2 units,
+Q2 forty and Q3 four, each a separate instance, so the kit's 10 % area spread of one unit averages
+out. R1 is 4 rppd units (about 10.6 kΩ) and RX 12.25 units (about 32.5 kΩ), which puts the crossing
+of VX and VBE at 140.3 °C at tt. phase_gen makes every phase in a few gate stages with RC delay
+elements of rppd and cap_cmim, and one run sequence (store, reset, join) serves both integrators.
 
 Results
 -------
@@ -66,42 +73,33 @@ item and its reason stands in signoff/pending.
 Commands
 --------
 
-The project needs the sign-off command ``signoff``, which is installed on the machine, with ngspice
-and the ihp-sg13g2 kit under ``PDK_ROOT``. ``signoff run`` judges every row of the specification;
-only its last line ``SIGNOFF PASS`` is signed off. Today it ends ``SIGNOFF OPEN``: what is not met
-or not built yet stands in ``signoff/pending``, which CI prints.
+The project needs the sign-off command ``signoff``, which is installed on the machine, with ngspice,
+KLayout, Magic and Netgen and the ihp-sg13g2 kit under ``PDK_ROOT``. ``signoff run`` judges every row
+of the specification; only its last line ``SIGNOFF PASS`` is signed off. Today
+``signoff/gimtherm.toml`` ends ``SIGNOFF OPEN``: what is not met or not built yet stands in
+``signoff/pending``, which CI prints. ``signoff/gimtherm_core.toml`` judges the drawn core alone.
 
-One transistor-level conversion at 27 °C (tt, 3.3 V), printing VX, VBE, the ratio, D, mu and the
-density error:
+| Command | What it does |
+|---|---|
+| ``make test`` | pytest, the layout, ``signoff run`` on each configuration in ``signoff/``, then the pending list (``.ci/run`` calls this) |
+| ``make conversion`` | one transistor-level conversion at tt (3.3 V, 27 °C, no mismatch, latch preset to 0), printing VX, VBE, the ratio, D, mu and the density error |
+| ``make bench BENCH=startup CORNER=ss_cold`` | any bench at one corner |
+| ``make layout`` | both drawn cells into build/layout/ (``make layout_png`` remakes the PNGs in layout/) |
+| ``make crossings`` | each block's shortest bench at the crossings the corners miss, outside CI, into doc/crossings.rst |
 
-    make conversion
-
-The tests: pytest on the measurement code, ``signoff run`` on each configuration in ``signoff/``,
-then the pending list. ``.ci/run`` calls this:
-
-    make test
-
-Any other bench at one corner: ``make bench BENCH=startup CORNER=ss_cold``.
-
-ngspice stops the transient of the whole circuit with "timestep too small" every few tens of
-microseconds, at a clock or phase edge (the runs that looked for the cause are in
-doc/design_log.rst). The conversion bench, ``bench/conversion.py``, therefore runs the 130 µs in
-segments: a segment that stops is followed by one that starts from the last quiet moment before the
-stop, with every node voltage of that moment as its initial condition. It prints how many restarts
-it made and the largest difference of v1 and v2 between two segments where both ran
-(``restart_mismatch_mv``).
-
-Times, measured on 2026-12-25 on an 8-core machine with other runs beside it: one conversion at tt
-on one thread takes about 17 minutes (seven restarts), against an aim of 5; at ss_cold about 44
-minutes; the ss_cold run with the latch preset to 1 crawls in its first segment and is stopped by
-the bench limit. The whole of CI (``.ci/run`` on a clean clone) took 57 minutes (3435 s, 2026-12-25) and ended SIGNOFF OPEN, against an aim of 30.
+The conversion bench, ``bench/conversion.py``, runs one transient from the operating point to the end
+of cycle 128. Under mismatch it first solves the operating point of the same corner without
+mismatch and gives every node of it as a nodeset. It also prints integrator2's stored offset
+residue and the accepted and rejected time points.
 
 Layout of the project
 ---------------------
 
 - circuit/: one SPICE subcircuit a file, the reason for each size beside the device
-- bench/: ngspice decks, one for each transistor row and for the project's own rows
+- layout/: klayout.db scripts of the drawn core and their PNGs
+- bench/: ngspice decks and command benches, one for each transistor row and for the project's own rows
 - measure/: Python measurement package (bit capture, counter cascade, density error, currents)
-- signoff/: the configuration, the copy of the specification's limits, and the pending list
-- doc/: design_review.rst (faults found in the plan and what covers them), design_log.rst
-- tests/: pytest for the measurement code
+- signoff/: the configurations, the copies of the specification's limits, and the pending list
+- doc/: design_review.rst (faults found in the plan and what covers them), design_log.rst, crossings.rst
+- tests/: pytest for the measurement code, the benches' own code and the device geometry range;
+  tests/cases/ holds their inputs, tests/faults/ the planted faults
