@@ -100,7 +100,9 @@ of bjt_frontend, and the comparator's set_n came out as nan. The fifth sample co
 terminals all sit on vss, in both ptat_core and bjt_frontend; they are the first lead, for this
 failure and for the stops of the transient above.
 
-*Fix.* None yet. density_mismatch stays in signoff/pending.
+*Fix.* The conversion bench gives every node of the nominal operating point of the same corner as a
+nodeset. That made four of the five samples converge at tt; sample 4 still failed, because ngspice
+applies a nodeset only in the first Newton pass (see the operating-point entry below).
 
 VX crossed VBE at 121.9 °C after the npn13G2 units were multiplied
 ------------------------------------------------------------------
@@ -178,8 +180,8 @@ because VBIC is the first model with a current convergence check.
 
 *Fix.* None found yet. Capping the step at 1 ns cut the rejected points from 29 % to 8.5 % and
 finished one clock shift (130.1 µs, D = 3029, 1080 CPU s) but stopped at another (60.0 µs), and a
-shunt capacitance on every node of 0.01, 1 and 10 fF (cshunt) moved the stop to 3.5, 6.5 and
-19.5 µs. The conversion rows stay in signoff/pending with this evidence. The lead for the next
+shunt capacitance on every node of 0.01, 1 and 10 fF (cshunt) moved the stop at a clock shift of
+0.25 ns to 3.5, 6.5 and 19.5 µs. The conversion rows stay in signoff/pending with this evidence. The most promising next
 attempt is a phase generator whose regenerative transitions all fall within about a nanosecond of a
 clock edge, where the step is still short, and a stronger strobe pull-down.
 
@@ -197,7 +199,13 @@ by resistors), and so does the whole circuit with the integrators' OTA replaced 
 OTA alone never converges on its first Newton pass, while its bias network alone does at once.
 Deriving its NMOS cascode gate from a divider gave 0 failures at tt and still failed at ff_hot.
 
-*Fix.* See the entry below, or signoff/pending where it is still open.
+*Fix.* Partial. Each folding source of the OTA carried exactly the tail current, so a fully steered
+input pair left one cascode branch with no current and its node (mira or out) on the leakage of off
+devices, which Newton passes through from zero. The folding sources now carry 1.25 times the tail
+current, which cut the failures at tt from 6 to 3 (1 at ss_cold, 1 at ff_hot) and left 77 to 79 dB
+of DC gain. A smaller tail (0.75 ibias) gave 2, 1 and 1 but only 0.3 dB of gain margin at ff_hot and
+was not kept. Every point still starts from a direct Newton pass that ends in NaN before gmin
+stepping, and op_failures stays in signoff/pending.
 
 Integrator1's error charge grew at 140 °C and with the new phase generator
 --------------------------------------------------------------------------
