@@ -44,31 +44,49 @@ elements of rppd and cap_cmim, and one run sequence (store, reset, join) serves 
 Results
 -------
 
-Every figure below is from the schematic (transistor level, the kit's models, ngspice), made by the
-whole ``signoff run signoff/gimtherm.toml`` of 2026-12-25 that ``.ci/run`` made on a clean clone of
-commit df259f0 (report: build/signoff/gimtherm/report.json there). Corners: tt is 3.3 V and 27 °C, ss_cold
-3.0 V and -20 °C, ff_hot 3.6 V and 140 °C.
+The figures below come from the whole ``signoff run`` of ``signoff/gimtherm.toml`` and
+``signoff/gimtherm_core.toml`` that ``.ci/run`` made on a clean clone of commit f3f4f1e on
+2026-12-25 (reports: build/signoff/gimtherm/report.json and build/signoff/gimtherm_core/report.json
+there). Rows marked extracted ran on the netlists that signoff extracted from the drawn core alone,
+rows marked "schematic, core extracted" on those netlists with the other blocks from their
+schematics, and rows marked schematic on schematics alone. Corners: tt
+is 3.3 V and 27 °C, ss_cold ss with wcs passives at 3.0 V and -20 °C, ff_hot ff with bcs passives at
+3.6 V and 140 °C.
 
-| Row (bench) | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| density_typical (conversion) | ≤ 0.2 % | 0.036 % | | | met |
-| density (conversion) | ≤ 0.2 % | 0.036 % | 0.026 % | 0.086 % | met |
-| density_latch_preset, preset 0 / 1 (conversion, own row) | ≤ 0.2 % | 0.036 % / 0.036 % | 0.026 % / not finished within the bench limit of 55 minutes | | pending |
-| density_mismatch, 5 samples at tt (conversion) | ≤ 0.2 % | 0.034 % in sample 5; no operating point in samples 1 to 4 | | | pending |
-| supply_current (conversion) | ≤ 120 µA, tt | 98.7 µA | (75.8 µA) | (148 µA) | met |
-| powerdown_current (powerdown) | ≤ 100 nA, ff_hot | | | 47.2 nA | met |
-| startup (startup) | ≤ 5 µs | 0.712 µs | 0.535 µs | 0.884 µs | met |
-| collector_voltage (startup) | ≤ 1.5 V | 0.713 V | 0.778 V | 0.575 V | met |
-| phase_margin_integrator1 (stability, worst state) | ≥ 60° | 72.0° | 73.5° | 70.4° | met |
-| phase_margin_integrator2 (stability, worst state) | ≥ 60° | 72.3° | 73.8° | 70.8° | met |
-| error_charge_integrator1 (errcharge, own row) | ±0.1 fC | -0.041 fC | -0.012 fC | -0.263 fC | pending |
-| strobe_delay (strobe, own row) | ≥ 2 ns | 3.49 ns | 3.61 ns | 4.11 ns | met |
-| strobe_while_run_low (strobe, own row) | 0 | 0 | 0 | 0 | met |
+| Row (bench) | Limit | tt | ss_cold | ff_hot | From | Status |
+|---|---|---|---|---|---|---|
+| density_typical, density, density_latch_preset, density_mismatch (conversion) | ≤ 0.2 % | stops at 7.5 µs | no operating point | stops at 6.5 µs | schematic, core extracted | pending |
+| supply_current (conversion) | ≤ 120 µA, tt | not measured | | | schematic, core extracted | pending |
+| powerdown_current (powerdown) | ≤ 100 nA, ff_hot | | | 49.0 nA | schematic, core extracted | met |
+| startup (startup) | ≤ 5 µs | 0.696 µs | 0.623 µs | 0.907 µs | extracted | met |
+| startup_extracted (startup, gimtherm_core) | ≤ 5 µs | 0.696 µs | 0.623 µs | 0.907 µs | extracted | met |
+| collector_voltage (startup) | ≤ 1.5 V | 0.677 V | 0.740 V | 0.523 V | extracted | met |
+| phase_margin_integrator1 (stability, worst state) | ≥ 60° | 74.3° | 75.8° | 72.6° | schematic | met |
+| phase_margin_integrator2 (stability, worst state) | ≥ 60° | 74.6° | 76.0° | 72.9° | schematic | met |
+| crossing (frontend, own row) | 130 to 150 °C | 140.4 °C | 143.8 °C | 138.3 °C | extracted | met |
+| error_charge_integrator1 (errcharge, own row) | ±0.1 fC | -0.010 fC | +0.014 fC | -0.040 fC | schematic | met |
+| errcharge_strobing (errcharge_strobing, own row) | ±0.1 fC | -0.016 fC | +0.010 fC | -0.046 fC | schematic | met |
+| strobe_delay (strobe, own row) | ≥ 2 ns | 4.74 ns | 5.61 ns | 4.19 ns | schematic | met |
+| strobe_while_run_low (strobe, own row) | 0 | 0 | 0 | 0 | schematic | met |
+| op_failures (operating_point, own row) | 0 | 2 | 2 | 2 | schematic, core extracted | pending |
+| DRC, LVS (gimtherm_core) | clean, matched | | | | drawn | met |
 
-The conversion at tt: VX 0.41259 V, VBE 0.71202 V, ratio 0.36687, D = 3030, mu = 0.36701, seven
-restarts of the segmented transient (restart_mismatch_mv 4.9). Supply currents in brackets are
-printed by the bench but bound only at tt. The model, logic and flow rows are not built; every open
-item and its reason stands in signoff/pending.
+No conversion finishes as one transient yet. ngspice stops it with "timestep too small" a few
+microseconds in, because a Newton iteration of the kit's PSP103 (loaded as OSDI, with no voltage
+limiting) runs away to NaN at a high-impedance node, and ngspice starts every retry from that
+iterate; doc/design_log.rst holds the runs that found it and the attempts at a fix. The model,
+logic and flow rows are not built. Every open item and its reason stands in signoff/pending.
+The drawn core takes 139.6 µm by 127.8 µm (ptat_core) and 55.5 µm by 50.0 µm (bjt_frontend).
+
+The crossings of the ranges that the corners miss (ss at 140 °C and 3.0 V, ff at -20 °C and
+3.0 V, tt with wcs and with bcs passives, sf and fs at 3.0 V and -20 °C) are recorded in
+doc/crossings.rst. Every row met there. They ran before the OTA's folding sources were widened, so
+their stability and error-charge figures are of the earlier OTA.
+
+Times of the clean-clone run of ``.ci/run`` on 2026-12-25, on an 8-core machine with other
+simulations beside it: 19 minutes of wall time (1147 s) and 102 minutes of CPU time (user plus
+system). Because no conversion finishes, the CPU time of one conversion at tt and at ss_cold is not
+known; the tt run stopped after 2,293 accepted and 977 rejected points.
 
 Commands
 --------
