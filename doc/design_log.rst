@@ -227,3 +227,16 @@ and the storage node of both integrators (the feedback-plate switches stay compl
 store switch at 0.68 µm against its 0.3 µm dummy. A store switch of 0.6 µm left -0.12 fC at ff_hot
 and one of 0.8 µm +0.08 fC at tt. The rows now read -0.010 fC at tt, +0.014 fC at ss_cold and
 -0.040 fC at ff_hot, and -0.016, +0.010 and -0.046 fC with the comparator strobing.
+
+The extracted core keeps npn13G2 self-heating
+---------------------------------------------
+
+*Failure.* In the whole sign-off run the operating_point bench failed at 2 of 28 points at each
+corner, with singular matrices at internal nodes (emitter, baseBI, collCI) of npn13G2 instances of
+the extracted core, at other points than in the runs on the schematic core.
+
+*Cause.* Not settled. The schematic sets selft=0 on every npn13G2, and the netlist that signoff
+extracts from the layout carries no instance parameter, so there every npn13G2 has the model's
+default self-heating, whose temperature limiter receives the NaN of the first Newton pass.
+
+*Fix.* None yet. op_failures stays in signoff/pending.
