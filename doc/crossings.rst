@@ -27,7 +27,7 @@ a missed row says so in its own line.
 core, front end, OTA and phase generator
 ----------------------------------------
 
-Run on 2026-12-25: ``signoff sim bench/crossings.toml startup frontend stability strobe --corner ss_hot_low,ff_cold_low,tt_passives_wcs,tt_passives_bcs --samples 0 -j 2 --out build/crossings/0`` ended with exit code 0.
+Run on 2026-12-25: ``signoff sim bench/crossings.toml startup frontend stability strobe --corner ss_hot_low,ff_cold_low,tt_passives_wcs,tt_passives_bcs --samples 0 -j 4 --out build/crossings/0`` ended with exit code 0.
 
 ::
 
@@ -35,10 +35,10 @@ Run on 2026-12-25: ``signoff sim bench/crossings.toml startup frontend stability
     startup ff_cold_low: settle_us=0.45268, vx_v=0.31281, vbe_v=0.73165, ready_us=0.1713, collector_max_v=0.73745
     startup tt_passives_wcs: settle_us=0.64036, vx_v=0.37252, vbe_v=0.6805, ready_us=0.19567, collector_max_v=0.68737
     startup tt_passives_bcs: settle_us=0.71864, vx_v=0.37372, vbe_v=0.6717, ready_us=0.1959, collector_max_v=0.67309
-    stability ss_hot_low: ugf=2.239e+06..1.0239e+07, phu=-105.47..-79.203, glow=50.226..83.186, pm1_int0_deg=95.774, ugf1_int0_mhz=3.5455, pm1_int1_deg=100.8, ugf1_int1_mhz=3.7405, pm1_hold_deg=89.121, ugf1_hold_mhz=5.8867, pm1_gap_deg=74.532, ugf1_gap_mhz=10.239, pm1_store_deg=90.508, ugf1_store_mhz=2.239, pm1_reset_deg=90.747, ugf1_reset_mhz=2.8531, phase_margin1_deg=74.532, pm2_int_deg=90.382, ugf2_int_mhz=4.6441, pm2_hold_deg=74.773, ugf2_hold_mhz=10.08, pm2_gap_deg=74.772, ugf2_gap_mhz=10.08, pm2_store_deg=85.431, ugf2_store_mhz=4.37, pm2_reset_deg=84.215, ugf2_reset_mhz=4.4075, phase_margin2_deg=74.772, dc_gain_db=83.843, ota_ugf_hz=4.2494e+06, ota_ugf_mhz=4.2494
-    stability ff_cold_low: ugf=4.4257e+06..1.9472e+07, phu=-109.5..-82.143, glow=49.766..85.597, pm1_int0_deg=90.507, ugf1_int0_mhz=6.8937, pm1_int1_deg=97.857, ugf1_int1_mhz=7.3438, pm1_hold_deg=83.307, ugf1_hold_mhz=11.219, pm1_gap_deg=70.499, ugf1_gap_mhz=19.472, pm1_store_deg=88.341, ugf1_store_mhz=4.4257, pm1_reset_deg=88.902, ugf1_reset_mhz=5.5176, phase_margin1_deg=70.499, pm2_int_deg=85.276, ugf2_int_mhz=8.9335, pm2_hold_deg=70.876, ugf2_hold_mhz=19.08, pm2_gap_deg=70.875, ugf2_gap_mhz=19.08, pm2_store_deg=82.888, ugf2_store_mhz=8.5272, pm2_reset_deg=82.302, ugf2_reset_mhz=8.5944, phase_margin2_deg=70.875, dc_gain_db=86.045, ota_ugf_hz=8.5935e+06, ota_ugf_mhz=8.5935
-    stability tt_passives_wcs: ugf=3.1156e+06..1.4465e+07, phu=-106.46..-80.948, glow=52.74..85.263, pm1_int0_deg=92.417, ugf1_int0_mhz=4.9353, pm1_int1_deg=99.052, ugf1_int1_mhz=5.2184, pm1_hold_deg=85.955, ugf1_hold_mhz=8.1532, pm1_gap_deg=73.538, ugf1_gap_mhz=14.465, pm1_store_deg=89.559, ugf1_store_mhz=3.1156, pm1_reset_deg=90.361, ugf1_reset_mhz=3.8981, phase_margin1_deg=73.538, pm2_int_deg=87.439, ugf2_int_mhz=6.4821, pm2_hold_deg=73.802, ugf2_hold_mhz=14.229, pm2_gap_deg=73.801, ugf2_gap_mhz=14.229, pm2_store_deg=84.888, ugf2_store_mhz=6.0578, pm2_reset_deg=84.263, ugf2_reset_mhz=6.108, phase_margin2_deg=73.801, dc_gain_db=85.771, ota_ugf_hz=6.0458e+06, ota_ugf_mhz=6.0458
-    stability tt_passives_bcs: ugf=4.2968e+06..1.884e+07, phu=-109.18..-81.108, glow=49.853..85.65, pm1_int0_deg=91.872, ugf1_int0_mhz=6.6936, pm1_int1_deg=98.892, ugf1_int1_mhz=7.1673, pm1_hold_deg=84.386, ugf1_hold_mhz=10.903, pm1_gap_deg=70.818, ugf1_gap_mhz=18.84, pm1_store_deg=88.727, ugf1_store_mhz=4.2968, pm1_reset_deg=89.116, ugf1_reset_mhz=5.3956, phase_margin1_deg=70.818, pm2_int_deg=86.275, ugf2_int_mhz=8.6654, pm2_hold_deg=71.173, ugf2_hold_mhz=18.482, pm2_gap_deg=71.172, ugf2_gap_mhz=18.481, pm2_store_deg=83.149, ugf2_store_mhz=8.2853, pm2_reset_deg=82.365, ugf2_reset_mhz=8.3553, phase_margin2_deg=71.172, dc_gain_db=86.118, ota_ugf_hz=8.28e+06, ota_ugf_mhz=8.28
+    stability ss_hot_low: ugf=2.2956e+06..1.0453e+07, phu=-103.79..-76.53, glow=41.547..74.526, pm1_int0_deg=98.491, ugf1_int0_mhz=3.6416, pm1_int1_deg=103.47, ugf1_int1_mhz=3.8815, pm1_hold_deg=91.266, ugf1_hold_mhz=6.0281, pm1_gap_deg=76.207, ugf1_gap_mhz=10.453, pm1_store_deg=91.784, ugf1_store_mhz=2.2956, pm1_reset_deg=91.446, ugf1_reset_mhz=2.942, phase_margin1_deg=76.207, pm2_int_deg=92.403, ugf2_int_mhz=4.7439, pm2_hold_deg=76.395, ugf2_hold_mhz=10.314, pm2_gap_deg=76.394, ugf2_gap_mhz=10.314, pm2_store_deg=86.775, ugf2_store_mhz=4.4875, pm2_reset_deg=85.161, ugf2_reset_mhz=4.5165, phase_margin2_deg=76.394, dc_gain_db=74.752, ota_ugf_hz=4.2683e+06, ota_ugf_mhz=4.2683
+    stability ff_cold_low: ugf=4.4919e+06..2.0061e+07, phu=-107.23..-79.967, glow=42.917..79.094, pm1_int0_deg=92.587, ugf1_int0_mhz=7.0082, pm1_int1_deg=100.03, ugf1_int1_mhz=7.5238, pm1_hold_deg=85.491, ugf1_hold_mhz=11.447, pm1_gap_deg=72.769, ugf1_gap_mhz=20.061, pm1_store_deg=89.877, ugf1_store_mhz=4.4919, pm1_reset_deg=90.318, ugf1_reset_mhz=5.6429, phase_margin1_deg=72.769, pm2_int_deg=87.165, ugf2_int_mhz=9.1106, pm2_hold_deg=73.074, ugf2_hold_mhz=19.702, pm2_gap_deg=73.073, ugf2_gap_mhz=19.702, pm2_store_deg=84.859, ugf2_store_mhz=8.6857, pm2_reset_deg=84.079, ugf2_reset_mhz=8.7606, phase_margin2_deg=73.073, dc_gain_db=79.302, ota_ugf_hz=8.6504e+06, ota_ugf_mhz=8.6504
+    stability tt_passives_wcs: ugf=3.1663e+06..1.4808e+07, phu=-104.51..-78.859, glow=44.933..77.881, pm1_int0_deg=94.449, ugf1_int0_mhz=5.0145, pm1_int1_deg=101.14, ugf1_int1_mhz=5.3434, pm1_hold_deg=87.921, ugf1_hold_mhz=8.2965, pm1_gap_deg=75.488, ugf1_gap_mhz=14.807, pm1_store_deg=90.966, ugf1_store_mhz=3.1663, pm1_reset_deg=91.561, ugf1_reset_mhz=3.9955, phase_margin1_deg=75.488, pm2_int_deg=89.168, ugf2_int_mhz=6.5925, pm2_hold_deg=75.695, ugf2_hold_mhz=14.599, pm2_gap_deg=75.694, ugf2_gap_mhz=14.599, pm2_store_deg=86.586, ugf2_store_mhz=6.1725, pm2_reset_deg=85.723, ugf2_reset_mhz=6.2275, phase_margin2_deg=75.694, dc_gain_db=78.094, ota_ugf_hz=6.0773e+06, ota_ugf_mhz=6.0773
+    stability tt_passives_bcs: ugf=4.3779e+06..1.9396e+07, phu=-107.03..-78.734, glow=42.264..78.449, pm1_int0_deg=94.196, ugf1_int0_mhz=6.8296, pm1_int1_deg=101.27, ugf1_int1_mhz=7.3841, pm1_hold_deg=86.638, ugf1_hold_mhz=11.136, pm1_gap_deg=72.972, ugf1_gap_mhz=19.396, pm1_store_deg=90.258, ugf1_store_mhz=4.3779, pm1_reset_deg=90.367, ugf1_reset_mhz=5.5413, phase_margin1_deg=72.972, pm2_int_deg=88.263, ugf2_int_mhz=8.8433, pm2_hold_deg=73.266, ugf2_hold_mhz=19.059, pm2_gap_deg=73.265, ugf2_gap_mhz=19.059, pm2_store_deg=85.035, ugf2_store_mhz=8.4666, pm2_reset_deg=83.972, ugf2_reset_mhz=8.543, phase_margin2_deg=73.265, dc_gain_db=78.65, ota_ugf_hz=8.3324e+06, ota_ugf_mhz=8.3324
     frontend ss_hot_low: crossing_c=143.77, vx_27_v=0.37222, vbe_27_v=0.68047
     frontend ff_cold_low: crossing_c=138.43, vx_27_v=0.37361, vbe_27_v=0.67169
     frontend tt_passives_wcs: crossing_c=143.63, vx_27_v=0.37252, vbe_27_v=0.6805
@@ -49,8 +49,8 @@ Run on 2026-12-25: ``signoff sim bench/crossings.toml startup frontend stability
     strobe tt_passives_bcs: run_held_v=3.8716e-10, idle_current_ua=1.5647e-05, reset_after_store_ns=3.013, join_after_reset_ns=3.707, strobe_delay_ns=4.068, gap_ns=16.564, strobes_while_run_low=0, strobe_count=4, p2_delay_ns=4.143, strobe_fall_after_p1_ns=0.307, supply_current_ua=13.098
     row startup, met: 1.203693 us (at most 5) at ss_hot_low; 4 values from 0.45268 to 1.2037
     row collector_voltage, met: 0.7374531 V (at most 1.5) at ff_cold_low; 4 values from 0.53232 to 0.73745
-    row phase_margin_integrator1, met on the schematic: 70.4993 deg (at least 60) at ff_cold_low; 4 values from 70.499 to 74.532
-    row phase_margin_integrator2, met on the schematic: 70.8747 deg (at least 60) at ff_cold_low; 4 values from 70.875 to 74.772
+    row phase_margin_integrator1, met on the schematic: 72.7687 deg (at least 60) at ff_cold_low; 4 values from 72.769 to 76.207
+    row phase_margin_integrator2, met on the schematic: 73.0731 deg (at least 60) at ff_cold_low; 4 values from 73.073 to 76.394
     row crossing, met: 143.7697 C (at least 130, at most 150) at ss_hot_low; 4 values from 138.38 to 143.77
     row strobe_delay, met on the schematic: 3.936 ns (at least 2) at ff_cold_low; 4 values from 3.936 to 6.326
     row strobe_while_run_low, met on the schematic: 0 (at most 0) at ss_hot_low; 4 values from 0 to 0
@@ -63,15 +63,15 @@ Run on 2026-12-25: ``signoff sim bench/crossings.toml errcharge errcharge_strobi
 
 ::
 
-    errcharge ss_hot_low: start=1.4999..1.4999, stop=1.4999..1.5, p2e_end=4.0019e-06, p1e_begin=4.0277e-06..4.0277e-06, error_charge_bit0_fc=-0.0029, error_charge_bit1_fc=0.0015, error_charge_fc=-0.0029
-    errcharge ff_cold_low: start=1.4999..1.4999, stop=1.4999..1.5001, p2e_end=4.0016e-06, p1e_begin=4.0184e-06, error_charge_bit0_fc=-0.0026, error_charge_bit1_fc=0.0205, error_charge_fc=0.0205
-    errcharge tt_passives_wcs: start=1.6499..1.6499, stop=1.6499..1.65, p2e_end=4.0017e-06, p1e_begin=4.0257e-06, error_charge_bit0_fc=-0.0049, error_charge_bit1_fc=0.0111, error_charge_fc=0.0111
-    errcharge tt_passives_bcs: start=1.6499..1.6499, stop=1.6497..1.6499, p2e_end=4.0017e-06, p1e_begin=4.0187e-06..4.0187e-06, error_charge_bit0_fc=-0.0162, error_charge_bit1_fc=0.0036, error_charge_fc=-0.0162
-    errcharge_strobing ss_hot_low: start=1.4999..1.4999, stop=1.4999..1.4999, p2e_end=4.0019e-06, p1e_begin=4.0277e-06, error_charge_bit0_fc=-0.0037, error_charge_bit1_fc=0.0008, error_charge_fc=-0.0037, strobes_bit0=20, strobes_bit1=20
-    errcharge_strobing ff_cold_low: start=1.4999..1.4999, stop=1.4998..1.5, p2e_end=4.0016e-06, p1e_begin=4.0184e-06..4.0184e-06, error_charge_bit0_fc=-0.0103, error_charge_bit1_fc=0.0122, error_charge_fc=0.0122, strobes_bit0=20, strobes_bit1=20
-    errcharge_strobing tt_passives_wcs: start=1.6499..1.6499, stop=1.6498..1.65, p2e_end=4.0017e-06, p1e_begin=4.0257e-06..4.0257e-06, error_charge_bit0_fc=-0.0103, error_charge_bit1_fc=0.0055, error_charge_fc=-0.0103, strobes_bit0=20, strobes_bit1=20
-    errcharge_strobing tt_passives_bcs: start=1.6499..1.6499, stop=1.6497..1.6499, p2e_end=4.0017e-06, p1e_begin=4.0187e-06..4.0187e-06, error_charge_bit0_fc=-0.0228, error_charge_bit1_fc=-0.0033, error_charge_fc=-0.0228, strobes_bit0=20, strobes_bit1=20
-    row error_charge_integrator1, met on the schematic: 0.0205 fC (at least -0.1, at most 0.1) at ff_cold_low; 4 values from -0.0162 to 0.0205
+    errcharge ss_hot_low: start=1.4999..1.4999, stop=1.4999..1.5, p2e_end=4.0019e-06, p1e_begin=4.0277e-06..4.0277e-06, error_charge_bit0_fc=-0.003, error_charge_bit1_fc=0.0015, error_charge_fc=-0.003
+    errcharge ff_cold_low: start=1.4999..1.4999, stop=1.4999..1.5001, p2e_end=4.0016e-06, p1e_begin=4.0184e-06, error_charge_bit0_fc=-0.002, error_charge_bit1_fc=0.0205, error_charge_fc=0.0205
+    errcharge tt_passives_wcs: start=1.6499..1.6499, stop=1.6499..1.65, p2e_end=4.0017e-06, p1e_begin=4.0257e-06..4.0257e-06, error_charge_bit0_fc=-0.0049, error_charge_bit1_fc=0.0112, error_charge_fc=0.0112
+    errcharge tt_passives_bcs: start=1.6499..1.6499, stop=1.6497..1.6499, p2e_end=4.0017e-06, p1e_begin=4.0187e-06..4.0187e-06, error_charge_bit0_fc=-0.0161, error_charge_bit1_fc=0.0035, error_charge_fc=-0.0161
+    errcharge_strobing ss_hot_low: start=1.4999, stop=1.4999..1.4999, p2e_end=4.0019e-06, p1e_begin=4.0277e-06..4.0277e-06, error_charge_bit0_fc=-0.0038, error_charge_bit1_fc=0.0009, error_charge_fc=-0.0038, strobes_bit0=20, strobes_bit1=20
+    errcharge_strobing ff_cold_low: start=1.4999..1.4999, stop=1.4998..1.5, p2e_end=4.0016e-06, p1e_begin=4.0184e-06..4.0184e-06, error_charge_bit0_fc=-0.0102, error_charge_bit1_fc=0.0122, error_charge_fc=0.0122, strobes_bit0=20, strobes_bit1=20
+    errcharge_strobing tt_passives_wcs: start=1.6499..1.6499, stop=1.6498..1.65, p2e_end=4.0017e-06, p1e_begin=4.0257e-06..4.0257e-06, error_charge_bit0_fc=-0.0105, error_charge_bit1_fc=0.0057, error_charge_fc=-0.0105, strobes_bit0=20, strobes_bit1=20
+    errcharge_strobing tt_passives_bcs: start=1.6499..1.6499, stop=1.6497..1.6499, p2e_end=4.0017e-06, p1e_begin=4.0187e-06..4.0187e-06, error_charge_bit0_fc=-0.0228, error_charge_bit1_fc=-0.0029, error_charge_fc=-0.0228, strobes_bit0=20, strobes_bit1=20
+    row error_charge_integrator1, met on the schematic: 0.0205 fC (at least -0.1, at most 0.1) at ff_cold_low; 4 values from -0.0161 to 0.0205
     row errcharge_strobing, met on the schematic: -0.0228 fC (at least -0.1, at most 0.1) at tt_passives_bcs; 4 values from -0.0228 to 0.0122
     Not a sign-off. Schematic of phase_gen, ota, comparator; runs in build/crossings/1/spec
 

@@ -80,8 +80,7 @@ The drawn core takes 139.6 µm by 127.8 µm (ptat_core) and 55.5 µm by 50.0 µm
 
 The crossings of the ranges that the corners miss (ss at 140 °C and 3.0 V, ff at -20 °C and
 3.0 V, tt with wcs and with bcs passives, sf and fs at 3.0 V and -20 °C) are recorded in
-doc/crossings.rst. Every row met there. They ran before the OTA's folding sources were widened, so
-their stability and error-charge figures are of the earlier OTA. The comparator's own bench, which
+doc/crossings.rst. Every row met there. The comparator's own bench, which
 feeds no row, counts 4 wrong decisions of its input pattern at tt and at both sf and fs crossings;
 that has not been looked into yet.
 
