@@ -240,3 +240,26 @@ extracts from the layout carries no instance parameter, so there every npn13G2 h
 default self-heating, whose temperature limiter receives the NaN of the first Newton pass.
 
 *Fix.* None yet. op_failures stays in signoff/pending.
+
+Floating stack nodes set off the runaway
+----------------------------------------
+
+*Failure.* After the cause of the stops was found, the phase generator, the comparator's bit latch
+and integrator1's steering gates were changed one step at a time, each step run as one conversion at
+tt with clock shifts of 0, 0.25 and 0.5 ns. Two-deep strobe gates and a comparator reset through a
+NOR stopped at 6.5, 6.5 and 3.5 µs. Pass-gate multiplexers for integrator1's steering gates stopped
+at 11.5, 3.5 and 3.0 µs. Inverter chains with 30 fF of cap_cmim a stage in place of the RC delays
+from p1e to p1 and p2e to p2 stopped at 1.5, 4.0 and 9.5 µs, and inverter chains in place of the
+hold-offs at 38.5, 14.5 and 0.5 µs.
+
+*Cause.* A Verilog-A probe on every node showed each stop starting at a node that nothing drives
+for part of the cycle. The RC ramp on p1_delay switched its inverter inside one 1.1 ns step, that
+step converged to a half-switched strobe and was rejected, and the retry from that solution drove
+strobe_int to 18 V and decide_zero to 84 V. With the inverter chains the runaway moved to the inner
+nodes of series PMOS pull-ups (p2_go_mid, open_mid), where both devices are off while the clock is
+high, which jumped to 9 to 37 V.
+
+*Fix.* Small PMOS keepers to vdda on p1_go_mid, p2_go_mid and open_mid, gated by the inverse of the
+lower input. The conversion then ran to 56.0, 39.0 and 44.0 µs (549, 375 and 419 CPU s) and stopped
+exactly on a rising clock edge, which has not been probed yet. Keepers on more inner nodes broke the
+operating point (gmin stepping, source stepping and the transient operating point all failed).
