@@ -30,29 +30,27 @@ XMbuf_np decide_one out_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.
 XMbuf_pn decide_zero out_p vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same load on both latch outputs
 XMbuf_pp decide_zero out_p vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same load on both latch outputs
 
-* set only with run high, reset forced while run is low
-* run sits at the rail end of both stacks, so set_mid and rst_mid stay tied to a rail
-* while the decision arrives.
-XMrun_n run_b run vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ minimum inverter
-XMrun_p run_b run vdda vdda sg13_hv_pmos w=1.25u l=0.45u ng=1 as=0.375p ad=0.375p ps=3.1u pd=3.1u $ minimum inverter
+* set only with run high, reset side matched to it
 XMset_na set_n decide_one set_mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ series pair, twice minimum
 XMset_nb set_mid run vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ series pair, twice minimum
 XMset_pa set_n decide_one vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small pull-up
 XMset_pb set_n run vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small pull-up
-XMrst_pa rst_mid run_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair, twice the small pull-up
-XMrst_pb reset_n decide_zero rst_mid vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ same gate load as the set side
-XMrst_na reset_n decide_zero vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ same gate load as the set side
-XMrst_nb reset_n run_b vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ forces the reset while run is low
+XMrst_na reset_n decide_zero rst_mid vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ series pair, twice minimum
+XMrst_nb rst_mid vdda vss vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ series pair, twice minimum
+XMrst_pa reset_n decide_zero vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ small pull-up
+XMrst_pb reset_n vdda vdda vdda sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ matches the set gate, always off
 
-* NAND latch, run low forces bit = 0 through reset_n
+* NAND latch, run low forces bit = 0
 XMq_na bit set_n q_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair, drives the bit route
 XMq_nb q_mid bit_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair, drives the bit route
-XMq_pa bit set_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit gates of integrator1
-XMq_pb bit bit_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit gates of integrator1
-XMqb_na bit_b reset_n qb_mid vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair, drives the bit route
-XMqb_nb qb_mid bit vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ series pair, drives the bit route
-XMqb_pa bit_b reset_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit gates of integrator1
-XMqb_pb bit_b bit vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit gates of integrator1
+XMq_pa bit set_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit switches of integrator1
+XMq_pb bit bit_b vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit switches of integrator1
+XMqb_na bit_b reset_n qb_mid1 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of three, wider
+XMqb_nb qb_mid1 bit qb_mid2 vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of three, wider
+XMqb_nc qb_mid2 run vss vss sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.45p ad=0.45p ps=3.6u pd=3.6u $ stack of three, wider
+XMqb_pa bit_b reset_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit switches of integrator1
+XMqb_pb bit_b bit vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives the bit switches of integrator1
+XMqb_pc bit_b run vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ reset while run is low
 
 * wire loads
 Cw_inp inp vss 3f $ wire estimate

@@ -259,7 +259,12 @@ strobe_int to 18 V and decide_zero to 84 V. With the inverter chains the runaway
 nodes of series PMOS pull-ups (p2_go_mid, open_mid), where both devices are off while the clock is
 high, which jumped to 9 to 37 V.
 
-*Fix.* Small PMOS keepers to vdda on p1_go_mid, p2_go_mid and open_mid, gated by the inverse of the
-lower input. The conversion then ran to 56.0, 39.0 and 44.0 µs (549, 375 and 419 CPU s) and stopped
-exactly on a rising clock edge, which has not been probed yet. Keepers on more inner nodes broke the
-operating point (gmin stepping, source stepping and the transient operating point all failed).
+*Fix.* Not kept yet. Small PMOS keepers to vdda on p1_go_mid, p2_go_mid and open_mid, gated by the
+inverse of the lower input, let the conversion run to 56.0, 39.0 and 44.0 µs (549, 375 and 419 CPU s)
+and stop exactly on a rising clock edge, which has not been probed yet. Keepers on more inner nodes
+broke the operating point (gmin stepping, source stepping and the transient operating point all
+failed). In the whole sign-off run this variant stopped at 56.0 µs at tt, 34.0 µs at ss_cold (after
+about 27 minutes) and 20.0 µs at ff_hot, its nominal operating point failed at tt so no mismatch
+sample started, its non-overlap gap fell to 13.5 ns at ff_hot, and the whole of CI took 235 CPU
+minutes, over the 200 that a two-core machine allows within CI's time. The circuit therefore keeps
+the phase generator of RC delay elements until the stop on the clock edge is found.

@@ -89,9 +89,9 @@ that it has not been run yet.
      - phase_gen alone stopped with "timestep too small", and in the whole circuit its slow chains
        took 370 of the 427 points of a cycle, so one conversion cost 17 minutes.
      - high
-     - A phase generator with a few gate stages per phase, inverter-chain delays loaded by cap_cmim,
-       gates of at most two devices in series with keepers on their inner nodes, the integrators'
-       run chains replaced by one run sequence in phase_gen, and on-chip decoupling of vdda.
+     - A phase generator with RC delay elements of the kit's rppd and cap_cmim and a few gate
+       stages per phase, the integrators' run chains replaced by one run sequence in phase_gen,
+       and on-chip decoupling of vdda.
      - CPU time of one conversion at tt and ss_cold, and of the whole of CI, recorded in the README
    * - R11
      - Four of five mismatch samples found no operating point.

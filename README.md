@@ -38,9 +38,8 @@ One block a file in circuit/: ptat_core, bjt_frontend, ota, integrator1, integra
 phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog. Q1 is four npn13G2 units,
 Q2 forty and Q3 four, each a separate instance, so the kit's 10 % area spread of one unit averages
 out. R1 is 4 rppd units (about 10.6 kΩ) and RX 12.25 units (about 32.5 kΩ), which puts the crossing
-of VX and VBE at 140.3 °C at tt. phase_gen makes every phase in a few gate stages with inverter-chain
-delays loaded by cap_cmim, gates of at most two devices in series with keepers on their inner
-nodes, and one run sequence (store, reset, join) that serves both integrators.
+of VX and VBE at 140.3 °C at tt. phase_gen makes every phase in a few gate stages with RC delay
+elements of rppd and cap_cmim, and one run sequence (store, reset, join) serves both integrators.
 
 Results
 -------
@@ -81,9 +80,7 @@ The drawn core takes 139.6 µm by 127.8 µm (ptat_core) and 55.5 µm by 50.0 µm
 
 The crossings of the ranges that the corners miss (ss at 140 °C and 3.0 V, ff at -20 °C and
 3.0 V, tt with wcs and with bcs passives, sf and fs at 3.0 V and -20 °C) are recorded in
-doc/crossings.rst. Every row met there. They ran with the phase generator of RC delay elements that
-came before the present one, so their strobe and error-charge figures are of that circuit. The
-comparator's own bench, which
+doc/crossings.rst. Every row met there. The comparator's own bench, which
 feeds no row, counts 4 wrong decisions of its input pattern at tt and at both sf and fs crossings;
 that has not been looked into yet.
 
