@@ -309,6 +309,13 @@ def judge(env, log, values, temp, vdd, logic):
     return reasons
 
 
+def ratio(vx, vbe):
+    """VX/(VX+VBE), the density the loop balances to."""
+    if not (vx > 0 and vbe > 0):
+        raise BenchError(f"no ratio of vx {vx} V and vbe {vbe} V")
+    return vx / (vx + vbe)
+
+
 def point(env, header, temp, vdd, logic, nodeset, name):
     """Run and judge one point; return (reasons, values, method, CPU seconds)."""
     raw = f"{name}.raw"
@@ -384,6 +391,11 @@ def main():
     if corner_values:
         print(f"vx_v = {corner_values['xdut.vx']:.6g}")
         print(f"vbe_v = {corner_values['xdut.vbe']:.6g}")
+        try:
+            print(f"ratio = {ratio(corner_values['xdut.vx'], corner_values['xdut.vbe']):.6g}")
+        except BenchError as error:
+            print(f"operating_point: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -122,3 +122,15 @@ def test_missing_logic_cell(tmp_path):
     cells, top = bench.read_netlists([str(path)])
     with pytest.raises(bench.BenchError, match="phase_gen"):
         bench.logic_nodes(cells, top)
+
+
+# density the loop balances to
+def test_ratio():
+    assert bench.ratio(0.4, 0.6) == pytest.approx(0.4)
+    assert bench.ratio(0.6, 0.4) == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("vx, vbe", [(0.0, 0.7), (0.4, -0.1), (math.nan, 0.7)])
+def test_ratio_of_a_dead_core(vx, vbe):
+    with pytest.raises(bench.BenchError):
+        bench.ratio(vx, vbe)
