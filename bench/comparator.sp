@@ -1,5 +1,5 @@
 * comparator decisions
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-4
 
 * supplies and common mode, vcm through 1 kohm onto 10 pF
 Vdda vdda 0 {vdd}

@@ -1,4 +1,6 @@
 * integrator1 error charge with the comparator strobing
+* noopiter skips the direct Newton pass from zero, which fails here because the kit's PSP103
+* has no voltage limiting; gmin stepping finds the same point with or without it
 .option method=gear reltol=1e-4 noopiter
 .include circuit/integrator1.spice
 .include circuit/integrator2.spice

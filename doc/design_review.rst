@@ -53,8 +53,10 @@ that it has not been run yet.
      - medium
      - integrator2 stores its offset or keeps it under 2 mV at 3σ, and both resets leave v1 and v2
        at vcm.
-     - ``density_mismatch`` row (five samples): four samples find no operating point, so the row is
-       listed in signoff/pending. The model sweep over the offset is not run yet.
+     - ``density_mismatch`` row (five samples): every sample reaches its transient with the nominal
+       nodeset, and the conversion stops there as at the corners, so the row is listed in
+       signoff/pending. The conversion bench prints integrator2's stored offset residue once a
+       conversion finishes. The model sweep over the offset is not run yet.
    * - R6
      - With vddd absent the ls_up latches have both pull-downs off, so enable and enable_b can both be
        high and the core is undefined.
@@ -105,8 +107,8 @@ that it has not been run yet.
      - medium
      - Q1 and Q3 are four units each and Q2 forty, in common-centroid arrays, and RX is re-sized
        for the crossing at 140 °C.
-     - stretch row ``ratio_spread`` (conversion bench, five samples); the model_mismatch bench is
-       not built yet
+     - stretch row ``ratio_sigma`` (operating_point bench, five samples at tt, sigma of
+       VX/(VX+VBE) at most 0.002); the model_mismatch bench is not built yet
    * - R13
      - phase_gen started from its operating point with run low could hold its run latch midway.
      - low

@@ -1,41 +1,19 @@
 # bipolar front end layout
 import os
+import sys
 
 import pya
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("bjt_frontend")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing  # noqa: E402
 
-METAL1 = layout.layer(8, 0)
-METAL1_PIN = layout.layer(8, 2)
-VIA1 = layout.layer(19, 0)
-METAL2 = layout.layer(10, 0)
-METAL2_PIN = layout.layer(10, 2)
-VIA2 = layout.layer(29, 0)
-METAL3 = layout.layer(30, 0)
-METAL3_PIN = layout.layer(30, 2)
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def via1(x, y):
-    box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(METAL1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def via2(x, y):
-    box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(METAL3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+drawing = Drawing("bjt_frontend")
+layout, top = drawing.layout, drawing.top
+(METAL1, METAL1_PIN, VIA1, METAL2,
+ METAL2_PIN, VIA2, METAL3, METAL3_PIN) = drawing.pick(
+    "METAL1", "METAL1_PIN", "VIA1", "METAL2",
+    "METAL2_PIN", "VIA2", "METAL3", "METAL3_PIN")
+box, place, via1, via2 = drawing.box, drawing.place, drawing.via1, drawing.via2
 
 
 def label(layer, pin_layer, text, x, y):

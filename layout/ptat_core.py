@@ -1,46 +1,22 @@
 # ptat core layout
 import os
+import sys
 
 import pya
 
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("ptat_core")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing  # noqa: E402
 
-GATPOLY = layout.layer(5, 0)
-CONT = layout.layer(6, 0)
-METAL1 = layout.layer(8, 0)
-VIA1 = layout.layer(19, 0)
-METAL2 = layout.layer(10, 0)
-VIA2 = layout.layer(29, 0)
-METAL3 = layout.layer(30, 0)
-METAL3_PIN = layout.layer(30, 2)
-NWELL = layout.layer(31, 0)
-THICK_OXIDE = layout.layer(44, 0)
+drawing = Drawing("ptat_core")
+layout, top = drawing.layout, drawing.top
+(GATPOLY, CONT, METAL1, VIA1, METAL2,
+ VIA2, METAL3, METAL3_PIN, NWELL, THICK_OXIDE) = drawing.pick(
+    "GATPOLY", "CONT", "METAL1", "VIA1", "METAL2",
+    "VIA2", "METAL3", "METAL3_PIN", "NWELL", "THICK_OXIDE")
 
 TRACK_PITCH = 0.9
 PORTS = ["vdda", "vss", "enable", "enable_b", "e2", "vx", "vbe", "ibias_ota1", "ibias_ota2", "ready"]
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(layer).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-
-
-def via1(x, y):
-    box(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(METAL1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def via2(x, y):
-    box(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(METAL2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(METAL3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+box, place, via1, via2 = drawing.box, drawing.place, drawing.via1, drawing.via2
 
 
 def boxes_of(cell, layer):

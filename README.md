@@ -81,8 +81,13 @@ The drawn core takes 139.6 µm by 127.8 µm (ptat_core) and 55.5 µm by 50.0 µm
 The crossings of the ranges that the corners miss (ss at 140 °C and 3.0 V, ff at -20 °C and
 3.0 V, tt with wcs and with bcs passives, sf and fs at 3.0 V and -20 °C) are recorded in
 doc/crossings.rst. Every row met there. The comparator's own bench, which
-feeds no row, counts 4 wrong decisions of its input pattern at tt and at both sf and fs crossings;
-that has not been looked into yet.
+feeds no row, counts 4 wrong decisions at ±1 mV around vcm at tt and at both sf and fs crossings.
+Its schematic has an input offset of 3.25 mV at tt and 2.75 mV at both crossings (found in 0.5 mV
+steps by the same bench, ``signoff sim bench/crossings.toml comparator --corner tt --samples 0`` on
+2026-12-25 for tt), so the
+four decisions on the offset's side of vcm are the ones that go the other way; at ±1 mV around its
+own trip point it makes none (wrong_at_trip = 0). In the loop the comparator follows both
+integrators, whose gain divides that offset before it reaches the density.
 
 Times of the clean-clone run of ``.ci/run`` on 2026-12-25, on an 8-core machine with other
 simulations beside it: 19 minutes of wall time (1147 s) and 102 minutes of CPU time (user plus
