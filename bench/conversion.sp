@@ -8,9 +8,10 @@
 .param clk_delay=0
 * reltol 1e-3: the loop states agree with a 1e-4 run to 0.1 mV over a cycle at a third of the CPU time
 .option method=gear reltol=1e-3
-* nodedamping: a Newton update that would move a node by more than 10 V is scaled down. Every
-* node lies between 0 and 3.6 V, and PSP103 as OSDI limits no voltage, so such a step never
-* approaches a solution and only runs the extracted npn13G2's thermal nodes into NaN.
+* nodedamping: an operating-point Newton update that moves a node by more than 10 V is scaled
+* down. Every node lies between 0 and 3.6 V and PSP103 as OSDI limits no voltage, so such a step
+* never leads towards the solution. Without it, gmin stepping ended with every node at NaN at
+* some points of every corner. VX and VBE at 27 C and 3.3 V agree to nine digits with and without it.
 .option nodedamping
 
 * supplies and bias, vdda through the resistance of the chip's analog grid
