@@ -235,11 +235,28 @@ The extracted core keeps npn13G2 self-heating
 corner, with singular matrices at internal nodes (emitter, baseBI, collCI) of npn13G2 instances of
 the extracted core, at other points than in the runs on the schematic core.
 
-*Cause.* Not settled. The schematic sets selft=0 on every npn13G2, and the netlist that signoff
-extracts from the layout carries no instance parameter, so there every npn13G2 has the model's
-default self-heating, whose temperature limiter receives the NaN of the first Newton pass.
+*Cause.* The schematic sets selft=0 on every npn13G2, and the netlist that signoff extracts from
+the layout carries no instance parameter, so there every npn13G2 has the model's default
+self-heating. A probe on every node showed the plain Newton pass from zero moving nodes by 1e3 to
+3e10 V in its second solve (ready_load, ready_out, integrator1's gvss and top, vx), because PSP103
+as OSDI limits no voltage, and every node was NaN after the fourth solve. The temperature limiter
+of the self-heating npn13G2 sets a NaN back to zero only once in a run (the message "The temperature
+limiting function received NaN" is printed then), so a later NaN, in gmin stepping, passes through
+and every stepping method fails. The all-vss dummy npn13G2 of ptat_core take part: one npn13G2
+with every terminal at 0 V prints the message on its own, and with every dummy removed from a copy
+of the netlist the plain pass converged at once at a point where the whole circuit did not.
 
-*Fix.* None yet. op_failures stays in signoff/pending.
+*Fix.* ``.option nodedamping`` in bench/conversion.sp, which the operating_point and conversion
+benches both use. In operating-point iterations only, it scales down a Newton update that moves a
+node by more than 10 V. Every node of the circuit lies between 0 and 3.6 V, so such an update never
+leads to the solution. VX and VBE at 27 °C and 3.3 V agree to nine digits with and without it (the
+largest node difference was 4.7 nV). ``signoff sim signoff/gimtherm.toml operating_point`` then gave
+0 failures at tt (28 points), ss_cold and ff_hot (27 each), 0 at 32 more points between the grid
+points at tt, and all five mismatch samples at tt converged. Two other attempts were not kept: each
+grid point seeded with its solved neighbour as nodeset, starting from 27 °C and 3.3 V, left 2
+failures at tt and 1 at ss_cold, and the same with noopiter also 2 and 1. Their outcome hung on
+seed values 0.3 mV apart. noopiter alone moved the failures to the ss_cold and ff_hot corner
+points.
 
 Floating stack nodes set off the runaway
 ----------------------------------------
