@@ -285,3 +285,41 @@ about 27 minutes) and 20.0 µs at ff_hot, its nominal operating point failed at 
 sample started, its non-overlap gap fell to 13.5 ns at ff_hot, and the whole of CI took 235 CPU
 minutes, over the 200 that a two-core machine allows within CI's time. The circuit therefore keeps
 the phase generator of RC delay elements until the stop on the clock edge is found.
+
+The conversion stops on a rising clock edge
+-------------------------------------------
+
+*Failure.* The phase generator with inverter-chain delays and kept stack nodes (the last entry)
+stopped exactly on a rising clock edge, at 56.0 µs for a clock shift of 0 and 39.0 µs for 0.25 ns
+at tt. The last accepted point is the edge itself, the step before it is a quiet 17.4 ns (or
+5.2 ns) in which nothing switches, and the first step after the edge, at most 0.1 ns long, is cut
+to 2.5e-20 s. So this stop is not the long-step runaway of the earlier entries.
+
+*Cause.* Not found. The Verilog-A probe that prints every node moves this stop (the run then goes
+past it), so its iterations could not be seen. A probe that prints nothing, and a saved dump of
+every node of ls_up, phase_gen and the comparator, reproduce the run point for point. The dump
+showed nodes that nothing drives before the edge: set_top at 3.46 V (above vdda), stb_mid and
+store_mid in phase_gen, qb_mid and the tail in the comparator, and both_mid in the clock ls_up.
+These runs, each one conversion at tt for clock shifts of 0, 0.25 and 0.5 ns, were made:
+
+- A driven path for set_top, see_top, stb_mid, store_mid, q_mid and qb_mid stopped on a rising edge
+  at 36.0 µs (shift 0). With the clock ls_up's stack swapped so that both_mid sits at 0 V before the
+  rising edge, it stopped at 31.0, 46.0 and 34.0 µs, and with a comparator tail precharge added at
+  31.0, 44.0 and 31.0 µs, about 300 CPU s each. That variant's non-overlap gap was 14.73 ns at tt.
+- Drivers on ls_up's both_mid, or on every stack node of the comparator and phase_gen together,
+  broke the operating point.
+- A hold-off by a slow ramp (a long-L NMOS discharging 150 fF into an inverter) stopped at 1.0 and
+  8.5 µs, where one 4.5 ns step had to switch a whole cascade of gates at the ramp's threshold.
+- The schematic core (selft=0, no extraction) in place of the extracted one stopped the same way:
+  at 36.0, 46.0 and 31.0 µs with the swapped ls_up stack, at 46.0 µs for the branch's starting point,
+  and at 8.5 µs (the strobe fall) with the phase generator of RC delay elements. So neither the
+  extracted core nor npn13G2 self-heating is the cause.
+
+*Fix.* None. No variant was kept, and the circuit keeps the phase generator of RC delay elements.
+The cost is a second obstacle: the inverter-chain generator takes about 574 accepted and 250
+rejected points a cycle at tt, 529 of them in the 60 ns after the clock edges, at about 11 ms a
+point, which projects to about 20 CPU minutes for a conversion at tt and about 100 at ss_cold. The
+clock ls_up's slow falling output alone takes 170 to 190 points a cycle. KLU in place of Sparse 1.3
+cut the factor time of the ss_cold transient from 341 s to 5 s (v1 and v2 agreed to 1 µV over four
+cycles), but with KLU the operating_point bench failed at 4, 1 and 2 points at tt, ss_cold and
+ff_hot, so it was not kept.

@@ -118,7 +118,9 @@ that it has not been run yet.
      - Without mismatch, the operating point of the conversion circuit failed at points inside the
        ranges that the corners miss.
      - high
-     - The same robust operating point as R11, shown over the ranges.
+     - The same robust operating point as R11, shown over the ranges, with Newton updates of more
+       than 10 V damped in the operating point (ngspice's nodedamping), because PSP103 as OSDI limits
+       no voltage.
      - ``op_failures`` row (operating_point bench, -20 to 140 °C in 20 °C steps at 3.0, 3.3 and
        3.6 V, every corner)
    * - R15
