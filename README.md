@@ -45,7 +45,7 @@ Results
 -------
 
 The figures below come from the whole ``signoff run`` of ``signoff/gimtherm.toml`` and
-``signoff/gimtherm_core.toml`` that ``.ci/run`` made on a clean clone of commit f3f4f1e on
+``signoff/gimtherm_core.toml`` that ``.ci/run`` made on a clean clone of commit 56fe6c5 on
 2026-12-25 (reports: build/signoff/gimtherm/report.json and build/signoff/gimtherm_core/report.json
 there). Rows marked extracted ran on the netlists that signoff extracted from the drawn core alone,
 rows marked "schematic, core extracted" on those netlists with the other blocks from their
@@ -55,7 +55,7 @@ is 3.3 V and 27 °C, ss_cold ss with wcs passives at 3.0 V and -20 °C, ff_hot f
 
 | Row (bench) | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| density_typical, density, density_latch_preset, density_mismatch (conversion) | ≤ 0.2 % | stops at 7.5 µs | no operating point | stops at 6.5 µs | schematic, core extracted | pending |
+| density_typical, density, density_latch_preset, density_mismatch (conversion) | ≤ 0.2 % | stops at 5.5 µs (preset 1: 27.5 µs, samples: 4.5 to 17.5 µs) | stops at 4.5 µs (preset 1: 9.5 µs) | stops at 14.5 µs | schematic, core extracted | pending |
 | supply_current (conversion) | ≤ 120 µA, tt | not measured | | | schematic, core extracted | pending |
 | powerdown_current (powerdown) | ≤ 100 nA, ff_hot | | | 49.0 nA | schematic, core extracted | met |
 | startup (startup) | ≤ 5 µs | 0.696 µs | 0.623 µs | 0.907 µs | extracted | met |
@@ -68,7 +68,8 @@ is 3.3 V and 27 °C, ss_cold ss with wcs passives at 3.0 V and -20 °C, ff_hot f
 | errcharge_strobing (errcharge_strobing, own row) | ±0.1 fC | -0.016 fC | +0.010 fC | -0.046 fC | schematic | met |
 | strobe_delay (strobe, own row) | ≥ 2 ns | 4.74 ns | 5.61 ns | 4.19 ns | schematic | met |
 | strobe_while_run_low (strobe, own row) | 0 | 0 | 0 | 0 | schematic | met |
-| op_failures (operating_point, own row) | 0 | 2 | 2 | 2 | schematic, core extracted | pending |
+| op_failures (operating_point, own row) | 0 | 0 | 0 | 0 | schematic, core extracted | met |
+| ratio_sigma (operating_point, own stretch row, five samples at tt) | σ ≤ 0.002 | 0.00705 | | | schematic, core extracted | missed, printed |
 | DRC, LVS (gimtherm_core) | clean, matched | | | | drawn | met |
 
 No conversion finishes as one transient yet. ngspice stops it with "timestep too small" a few
@@ -89,10 +90,15 @@ four decisions on the offset's side of vcm are the ones that go the other way; a
 own trip point it makes none (wrong_at_trip = 0). In the loop the comparator follows both
 integrators, whose gain divides that offset before it reaches the density.
 
-Times of the clean-clone run of ``.ci/run`` on 2026-12-25, on an 8-core machine with other
-simulations beside it: 19 minutes of wall time (1147 s) and 102 minutes of CPU time (user plus
-system). Because no conversion finishes, the CPU time of one conversion at tt and at ss_cold is not
-known; the tt run stopped after 2,293 accepted and 977 rejected points.
+Times of the clean-clone run of ``.ci/run`` on 2026-12-25, on an 8-core machine with no other
+simulation beside it: 9 minutes of wall time (533 s) and 64 minutes of CPU time (user plus system).
+Because no conversion finishes, the CPU time of one conversion at tt and at ss_cold is not known.
+In that run ngspice reported 64 s of transient analysis at tt before the stop at 5.5 µs (1,694
+accepted and 727 rejected points) and 414 s at ss_cold before the stop at 4.5 µs, most of it in
+factoring the 3846 equations of the circuit with the extracted core. The phase generator with
+inverter-chain delays, which ran furthest (56 µs), projects to about 20 CPU minutes a conversion at
+tt and 100 at ss_cold, which a whole CI run of ten conversions could not afford
+(doc/design_log.rst).
 
 Commands
 --------
