@@ -1,6 +1,7 @@
 # One conversion on transistors
 
 import array
+import glob
 import os
 import re
 import resource
@@ -10,14 +11,23 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from measure.conversion import figures  # noqa: E402
+from measure.conversion import figures, ramp_figures  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
-# run rises 3 ns after the clock edge that starts cycle 1 and falls 3 ns after cycle 128
+# the reference operating point: enable high, run low, as the source deck holds them
 RUN_RISE = 2.003e-6
 RUN_FALL = 130.003e-6
 EDGE = 1e-9
-TRAN = "tran 2n 130.1u 0 20n"
+SOURCES = os.path.join(ROOT, "bench", "conversion.sp")
+
+# the conversion: the logic wakes the circuit from sleep, converts and reports within 142 us
+LOGIC = os.path.join(ROOT, "bench", "conversion_logic.sp")
+COSIM = os.path.join(ROOT, "bench", "gimtherm_cosim.sv")
+TRAN = "tran 2n 142u 0 20n"
+
+# the same with vdda ramped over 100 us: a fault at 65 us at the latest, then a conversion
+RAMP = os.path.join(ROOT, "bench", "conversion_ramp.sp")
+TRAN_RAMP = "tran 2n 300u 0 20n"
 MEASURED = ["v(clk)", "v(run)", "v(bit_out)", "i(vdda)"]
 LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.sum)"]
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
@@ -63,15 +73,16 @@ def run_source(vddd):
     return f"Vrun run_source 0 dc 0 pwl({pwl})"
 
 
-def deck(env, header, body, control):
+def deck(env, header, body, control, circuit=SOURCES):
     lines = [
         "* gimtherm conversion, written by bench/conversion.py",
         f".include {header}",
         f".include {env['SIGNOFF_NETLIST']}",
         f".include {stdcells(env)}",
-        f".include {os.path.join(ROOT, 'bench', 'conversion.sp')}",
-        run_source(env["vddd"]),
+        f".include {circuit}",
     ]
+    if circuit == SOURCES:
+        lines.append(run_source(env["vddd"]))
     lines += body + [".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,22 +182,46 @@ def nominal_nodesets(env):
     return nodesets(names, rows[0])
 
 
-def convert(env):
+def compile_logic(env):
+    """The sequencer and decimator with their d_cosim wrapper, as an Icarus image in the run folder."""
+    sources = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    if not sources:
+        raise BenchError("rtl/ holds no SystemVerilog")
+    command = ["iverilog", "-g2012", "-o", os.path.join(env["SIGNOFF_DIR"], "logic.vvp"), COSIM] + sources
+    print("conversion: " + " ".join(command), file=sys.stderr, flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def reference_point(env):
+    """VX and VBE of the circuit's own operating point, enable high and run low."""
     body = nominal_nodesets(env)
-    preset = env["latch_preset"]
-    body.append(f".ic v(xdut.bit)={preset * env['vdd']:.6g} v(xdut.bit_b)={(1 - preset) * env['vdd']:.6g}")
-    body.append(".save " + " ".join(MEASURED + LOOP + ["v(xdut.vx)", "v(xdut.vbe)"]))
+    body.append(".save v(xdut.vx) v(xdut.vbe)")
     control = [
         "op",
         "let vx_dc = v(xdut.vx)",
         "let vbe_dc = v(xdut.vbe)",
         "wrdata operating_point.dat vx_dc vbe_dc",
-        TRAN,
+    ]
+    code, log = ngspice(env, "operating_point", deck(env, env["SIGNOFF_HEADER"], body, control))
+    if code != 0 or operating_point_failed(log):
+        raise BenchError(f"the reference operating point failed: {last_error(log)}")
+
+
+def convert(env, circuit=LOGIC, tran=TRAN):
+    compile_logic(env)
+    reference_point(env)
+    preset = env["latch_preset"]
+    body = [f".ic v(xdut.bit)={preset * env['vdd']:.6g} v(xdut.bit_b)={(1 - preset) * env['vdd']:.6g}"]
+    body.append(".save " + " ".join(MEASURED + LOOP))
+    control = [
+        tran,
         "rusage all",
         "wrdata conversion.dat " + " ".join(MEASURED),
         "wrdata loop.dat " + " ".join(LOOP),
     ]
-    code, log = ngspice(env, "conversion", deck(env, env["SIGNOFF_HEADER"], body, control))
+    code, log = ngspice(env, "conversion", deck(env, env["SIGNOFF_HEADER"], body, control, circuit))
     if code != 0:
         raise BenchError(f"ngspice failed: {last_error(log)}")
     if operating_point_failed(log):
@@ -205,13 +240,17 @@ def statistics(log):
     return found
 
 
-def main():
+def main(arguments):
+    if arguments not in ([], ["ramp"]):
+        print("usage: conversion.py [ramp]", file=sys.stderr)
+        return 2
+    ramp = arguments == ["ramp"]
     try:
         env = environment()
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = convert(env)
+        log = convert(env, RAMP, TRAN_RAMP) if ramp else convert(env)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        results = figures(env["SIGNOFF_DIR"], env["vddd"])
+        results = (ramp_figures if ramp else figures)(env["SIGNOFF_DIR"], env["vddd"])
         results.update(statistics(log))
         results["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     except (BenchError, MeasureError, ValueError, OSError) as error:
@@ -223,4 +262,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,27 +1,8 @@
-* gimtherm conversion circuit
-.include circuit/integrator1.spice
-.include circuit/integrator2.spice
-.include circuit/modulator.spice
-.include circuit/gimtherm_analog.spice
+* gimtherm conversion circuit driven from sources
+.include bench/conversion_circuit.sp
 
-* shift of the clock edges
-.param clk_delay=0
-* reltol 1e-3: the loop states agree with a 1e-4 run to 0.1 mV over a cycle at a third of the CPU time
-.option method=gear reltol=1e-3
-* nodedamping: an operating-point Newton update that moves a node by more than 10 V is scaled
-* down. Every node lies between 0 and 3.6 V and PSP103 as OSDI limits no voltage, so such a step
-* never leads towards the solution. Without it, gmin stepping ended with every node at NaN at
-* some points of every corner. VX and VBE at 27 C and 3.3 V agree to nine digits with and without it.
-.option nodedamping
-
-* supplies and bias, vdda through the resistance of the chip's analog grid
-Vdda vdda_pin 0 dc {vdd}
-Rdda vdda_pin vdda 3
-Vddd vddd 0 dc {vddd}
-
-* mid-rail bias at vdda/2 through 1 kohm
-Vcm vcm_source 0 dc {vdd/2}
-Rcm vcm_source vcm 1k
+* shift of the clock edges, vdda up from the start
+.param clk_delay=0 vdd_start={vdd} ramp_time=1n
 
 * 1 MHz clock, rising edges on whole microseconds of the conversion
 Vclk clk_source 0 dc 0 pulse(0 {vddd} {clk_delay} 1n 1n 499n 1u)
@@ -32,9 +13,3 @@ Rclk clk_source clk 1k
 Venable enable_source 0 dc {vddd}
 Renable enable_source enable 1k
 Rrun run_source run 1k
-
-Xdut vdda vddd 0 vcm clk enable run bit_out ready_out gimtherm_analog
-
-* 1.2 V logic inputs as loads
-Xload_bit bit_load bit_out vddd 0 sg13g2_buf_1
-Xload_ready ready_load ready_out vddd 0 sg13g2_buf_1

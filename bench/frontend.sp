@@ -29,6 +29,9 @@ XMready_n ready_in ready 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps
 * The sweep runs on to 160 C so that a crossing above 140 C is measured and judged by
 * the limits rather than reported as missing.
 dc temp -20 160 1
+
+* keep the sweep for the datasheet plots
+wrdata frontend.dat v(vx) v(vbe)
 let sweep = {"temp-sweep"}
 let difference = v(vx) - v(vbe)
 let points = length(sweep)

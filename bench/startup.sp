@@ -34,6 +34,9 @@ Cw_ready ready 0 10f ; wire estimate to ls_down
 .control
 tran 5n 60u
 
+* keep the waveforms for the datasheet plots
+wrdata startup.dat v(enable) v(vx) v(vbe) v(ready)
+
 * find the enable crossing
 let last = length(time) - 1
 let supply = v(vdda)[last]

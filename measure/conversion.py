@@ -12,7 +12,11 @@ SUMMING2 = "v(xdut.xmodulator.xint2.sum)"
 
 
 def cycle_edges(time, clk, run, vddd, cycles=CYCLES):
-    """Rising clk edges that start the convert cycles, and the clock period."""
+    """Rising clk edges that start the convert cycles, and the clock period.
+
+    run is registered on the rising edge that starts cycle 1, so it crosses its threshold a
+    driver delay before or after that edge does.
+    """
     threshold = vddd / 2
     rises = crossings(time, clk, threshold, rising=True)
     if len(rises) < 3:
@@ -21,10 +25,10 @@ def cycle_edges(time, clk, run, vddd, cycles=CYCLES):
     run_rises = crossings(time, run, threshold, rising=True)
     if not run_rises:
         raise MeasureError("run never rises")
-    before = [edge for edge in rises if edge <= run_rises[0]]
-    if not before or run_rises[0] - before[-1] > period / 2:
-        raise MeasureError("run does not rise within half a period after a rising clk edge")
-    starts = [edge for edge in rises if edge >= before[-1]][:cycles]
+    first = min(rises, key=lambda edge: abs(edge - run_rises[0]))
+    if abs(run_rises[0] - first) > period / 4:
+        raise MeasureError("run does not rise within a quarter period of a rising clk edge")
+    starts = [edge for edge in rises if edge >= first][:cycles]
     if len(starts) < cycles:
         raise MeasureError(f"the record holds {len(starts)} of {cycles} convert cycles")
     return starts, period
@@ -82,11 +86,43 @@ def offset_residue_mv(time, summing, vcm, edges, before=30e-9):
     return 1e3 * sum(samples) / len(samples)
 
 
+def read_logic_log(path):
+    """Events that the logic wrote during the transient: results, faults, ready and run edges."""
+    events = {"done": [], "fault": [], "ready": [], "run": []}
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    for number, words in enumerate(lines, start=1):
+        try:
+            if words[0] == "done" and len(words) == 6 and words[2] == "result" and words[4] == "overheat":
+                events["done"].append((float(words[1]) * 1e-9, int(words[3]), int(words[5])))
+            elif words[0] == "fault" and len(words) == 2:
+                events["fault"].append(float(words[1]) * 1e-9)
+            elif words[0] in ("ready", "run") and len(words) == 3 and words[2] in ("0", "1"):
+                events[words[0]].append((float(words[1]) * 1e-9, int(words[2])))
+            else:
+                raise ValueError
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not a logic event: {' '.join(words)}") from None
+    return events
+
+
+def logic_result(events, stop):
+    """D that the decimator reported for the conversion that ended at stop."""
+    after = [(moment, code) for moment, code, _ in events["done"] if moment >= stop]
+    if not after:
+        raise MeasureError("the logic gave no result after the conversion")
+    return after[0][1]
+
+
 def figures(folder, vddd):
     """Every figure of one conversion run, from the files that the deck wrote."""
     operating = read_table(os.path.join(folder, "operating_point.dat"))
     record = read_table(os.path.join(folder, "conversion.dat"))
     loop = read_table(os.path.join(folder, "loop.dat"))
+    events = read_logic_log(os.path.join(folder, "logic.log"))
     try:
         vx, vbe = operating["vx_dc"][0], operating["vbe_dc"][0]
         time, clk, run, bit, current = (record[name] for name in ("time", "v(clk)", "v(run)", "v(bit_out)", "i(vdda)"))
@@ -98,17 +134,50 @@ def figures(folder, vddd):
     starts, _ = cycle_edges(time, clk, run, vddd, len(bits))
     residue = offset_residue_mv(loop_time, summing, vcm, starts[1:] + [stop])
     code = counter_cascade(bits)
+    logic_code = logic_result(events, stop)
     mu = code / full_scale(len(bits))
     return {
         "vx_v": vx,
         "vbe_v": vbe,
         "ratio": ratio,
         "code_d": code,
+        "code_d_logic": logic_code,
+        "decimation_difference": abs(logic_code - code),
         "mu": mu,
         "ones": sum(bits),
         "density_error_pct": density_error_pct(mu, ratio),
         "supply_current_ua": -1e6 * average(time, current, start, stop),
         "int2_offset_residue_mv": residue,
+    }
+
+
+def ramp_figures(folder, vddd):
+    """Figures of a conversion whose vdda ramps up while start is high."""
+    operating = read_table(os.path.join(folder, "operating_point.dat"))
+    record = read_table(os.path.join(folder, "conversion.dat"))
+    events = read_logic_log(os.path.join(folder, "logic.log"))
+    try:
+        ratio = density(operating["vx_dc"][0], operating["vbe_dc"][0])
+        time, clk, run, bit = (record[name] for name in ("time", "v(clk)", "v(run)", "v(bit_out)"))
+    except KeyError as error:
+        raise MeasureError(f"the deck wrote no vector {error}") from None
+    ready_rises = [moment for moment, level in events["ready"] if level == 1]
+    first_ready = min(ready_rises) if ready_rises else None
+    early = [moment for moment, _, _ in events["done"] if first_ready is None or moment < first_ready]
+    if not events["done"]:
+        raise MeasureError("the logic gave no result during the ramp")
+    first_done, first_code, _ = min(events["done"])
+    bits, _, stop = capture_bits(time, clk, run, bit, vddd)
+    if not stop <= first_done:
+        raise MeasureError("the first result came before the first conversion ended")
+    return {
+        "ready_us": 1e6 * first_ready if first_ready is not None else -1.0,
+        "faults": len(events["fault"]),
+        "done_before_ready": len(early),
+        "first_done_us": 1e6 * first_done,
+        "first_code_d": first_code,
+        "first_code_error_pct": density_error_pct(first_code / full_scale(), ratio),
+        "decimation_difference": abs(first_code - counter_cascade(bits)),
     }
 
 

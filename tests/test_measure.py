@@ -110,11 +110,11 @@ def ideal_bits(vx, vbe, cycles=128, k=1.5):
     return bits
 
 
-def bench_record(bits, wake=3, extra_before=0.0):
+def bench_record(bits, wake=3, extra_before=0.0, run_delay=3e-9):
     """Clock, run and bit as the conversion deck records them, with 2 ns edges."""
     edge = 2e-9
     time, clk, run, bit = [], [], [], []
-    run_start = wake * PERIOD + 3e-9
+    run_start = wake * PERIOD + run_delay
     total = wake + len(bits) + 1
     held = [0] * wake + bits + [bits[-1]]
     for cycle in range(total):
@@ -142,6 +142,20 @@ def test_capture_reads_the_bit_at_the_falling_edge():
     assert captured == bits
     assert start == pytest.approx(3 * PERIOD + 1e-9, abs=1e-9)
     assert stop - start == pytest.approx(128 * PERIOD, rel=1e-6)
+
+
+def test_capture_takes_run_crossing_just_before_its_clock_edge():
+    bits = ideal_bits(0.4, 0.6)
+    time, clk, run, bit = bench_record(bits, run_delay=-0.5e-9)
+    captured, start, _ = conversion.capture_bits(time, clk, run, bit, VDDD)
+    assert captured == bits
+    assert start == pytest.approx(3 * PERIOD + 1e-9, abs=1e-9)
+
+
+def test_capture_refuses_run_far_from_a_clock_edge():
+    time, clk, run, bit = bench_record(ideal_bits(0.4, 0.6), run_delay=0.4e-6)
+    with pytest.raises(MeasureError):
+        conversion.capture_bits(time, clk, run, bit, VDDD)
 
 
 def test_capture_at_the_rising_edge_would_differ():
@@ -179,7 +193,7 @@ def test_capture_refuses_run_that_never_rises():
 
 # files
 
-def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None, residue=-1.5e-3):
+def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None, residue=-1.5e-3, logic_offset=0):
     bits = ideal_bits(vx, vbe)
     time, clk, run, bit = bench_record(bits)
     with open(folder / "conversion.dat", "w") as handle:
@@ -194,6 +208,10 @@ def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None, residue=-1.5
         handle.write(f" time v(vcm) {conversion.SUMMING2}\n")
         for moment in time:
             handle.write(f" {moment:.9e} 1.65 {1.65 + residue:.9e}\n")
+    with open(folder / "logic.log", "w") as handle:
+        handle.write("ready 1200.000 1\nrun 3003.000 1\nrun 131003.000 0\n")
+        handle.write("done 1000.000 result 17 overheat 0\n")
+        handle.write(f"done 132003.000 result {conversion.counter_cascade(bits) + logic_offset} overheat 0\n")
     return bits
 
 
@@ -213,6 +231,39 @@ def test_post_script_prints_figures(tmp_path):
     assert float(printed["density_error_pct"]) < 0.065
     assert float(printed["supply_current_ua"]) == pytest.approx(50.0, rel=1e-6)
     assert float(printed["int2_offset_residue_mv"]) == pytest.approx(-1.5, abs=1e-6)
+
+
+def test_post_script_compares_the_logic_result(tmp_path):
+    bits = write_run(tmp_path, logic_offset=-3)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert int(float(printed["code_d_logic"])) == conversion.counter_cascade(bits) - 3
+    assert float(printed["decimation_difference"]) == 3
+
+
+def test_logic_result_takes_the_first_done_after_the_conversion():
+    events = {"done": [(1e-6, 17, 0), (132e-6, 2900, 0), (270e-6, 2950, 1)], "fault": [], "ready": [], "run": []}
+    assert conversion.logic_result(events, 131e-6) == 2900
+    assert conversion.logic_result(events, 200e-6) == 2950
+    with pytest.raises(MeasureError):
+        conversion.logic_result(events, 300e-6)
+
+
+def test_post_script_fails_without_logic_log(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "logic.log").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_logic_log_refuses_a_garbled_line(tmp_path):
+    path = tmp_path / "logic.log"
+    path.write_text("done 132003.000 result 2900 overheat 0\ndone 5 result x overheat 0\n")
+    with pytest.raises(MeasureError):
+        conversion.read_logic_log(path)
+    path.write_text("ready 1200.000 2\n")
+    with pytest.raises(MeasureError):
+        conversion.read_logic_log(path)
 
 
 def test_offset_residue_reads_the_end_of_each_integrate_phase():
@@ -255,3 +306,48 @@ def test_read_table_refuses_a_short_row(tmp_path):
     path.write_text(" time v(a)\n 0 1\n 1\n")
     with pytest.raises(MeasureError):
         read_table(path)
+
+
+# ramped vdda
+
+def write_ramp_log(folder, lines):
+    (folder / "logic.log").write_text("".join(line + "\n" for line in lines))
+
+
+def test_ramp_figures_count_results_before_ready(tmp_path):
+    bits = write_run(tmp_path)
+    code = conversion.counter_cascade(bits)
+    write_ramp_log(tmp_path, ["ready 1200.000 1", f"done 132003.000 result {code} overheat 0"])
+    found = conversion.ramp_figures(str(tmp_path), VDDD)
+    assert found["done_before_ready"] == 0
+    assert found["ready_us"] == pytest.approx(1.2)
+    assert found["first_done_us"] == pytest.approx(132.003)
+    assert found["decimation_difference"] == 0
+    assert found["first_code_error_pct"] < 0.065
+    write_ramp_log(tmp_path, [f"done 132003.000 result {code} overheat 0", "ready 140000.000 1",
+                              "fault 65000.000"])
+    found = conversion.ramp_figures(str(tmp_path), VDDD)
+    assert found["done_before_ready"] == 1
+    assert found["faults"] == 1
+
+
+def test_ramp_figures_judge_the_first_code_against_the_ratio(tmp_path):
+    bits = write_run(tmp_path)
+    code = conversion.counter_cascade(bits)
+    # half the code reads half the ratio, an error of 50 %
+    write_ramp_log(tmp_path, ["ready 1200.000 1", f"done 132003.000 result {code // 2} overheat 0",
+                              f"done 270003.000 result {code} overheat 0"])
+    found = conversion.ramp_figures(str(tmp_path), VDDD)
+    assert found["first_code_d"] == code // 2
+    assert found["first_code_error_pct"] == pytest.approx(50, abs=0.5)
+    assert found["decimation_difference"] == code - code // 2
+
+
+def test_ramp_figures_refuse_no_result_and_an_early_one(tmp_path):
+    write_run(tmp_path)
+    write_ramp_log(tmp_path, ["ready 1200.000 1", "fault 65000.000"])
+    with pytest.raises(MeasureError):
+        conversion.ramp_figures(str(tmp_path), VDDD)
+    write_ramp_log(tmp_path, ["ready 1200.000 1", "done 100000.000 result 3000 overheat 0"])
+    with pytest.raises(MeasureError):
+        conversion.ramp_figures(str(tmp_path), VDDD)

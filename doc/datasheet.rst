@@ -1,0 +1,260 @@
+gimtherm datasheet
+==================
+
+gimtherm is a temperature-to-digital converter for an image-sensor chip on IHP SG13G2. It wakes
+from a sleep current under 100 nA, measures die temperature in one conversion of 128 clock cycles
+and reports a 14-bit code, so dark-current correction and overheat shutdown can both read it at
+little cost between samples.
+
+A PTAT core of npn13G2 transistors at a 1:10 emitter ratio forces VT·ln(10) across R1. Twice that
+current develops a PTAT voltage VX across RX, and a third npn13G2 gives a falling VBE. A second-order
+incremental delta-sigma modulator balances the two, so the density of its bitstream is
+
+.. math::
+
+   \mu = \frac{V_X}{V_X + V_{BE}}
+
+and a cascade of two counters reduces the 128 bits to a code D from 0 to 8256, with
+:math:`\mu = D / 8256`. VX equals VBE near 140 °C, where :math:`\mu` is 0.5. Over the range of
+−20 to 140 °C, :math:`\mu` runs from about 0.30 to 0.50.
+
+.. code-block:: text
+
+               e2, vx, vbe (currents)   vx, vbe          v1            v2 (+k·v1)
+    enable --> ptat_core -----------> bjt_frontend --> integrator1 --> integrator2 --> comparator
+      ^          | ready, ibias_ota1, ibias_ota2 ----------^---------------^             | bit (3.3 V)
+      |          v                                                                       v
+    ls_up <-- sequencer and decimator (1.2 V) <------------ ls_down (ready, bit) <-------+
+    clk, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered input switches
+
+The analog part runs from vdda (3.0 to 3.6 V) with sg13_hv devices. The sequencer and decimator
+run from vddd (1.2 V) in sg13g2_stdcell. Between samples every analog branch is off.
+
+Changes from the source design
+------------------------------
+
+The sensor follows the classic bipolar overheat detector ("Overheat detection circuit built into
+an IC", section "Answer"), in which a comparator with a hysteresis switch trips near 140 °C and
+releases near 130 °C. Three changes adapt it to SG13G2 and to a digital output.
+
+npn13G2 forms the pair, with sg13_hv cascodes
+   The kit's only bipolar transistor is the SiGe HBT npn13G2, whose collector must stay low
+   (the card's own vce_max is 1.6 V). NMOS cascodes of sg13_hv hold each collector of the core
+   at the collector voltage of Q1 and below 1.5 V, start-up included. Q1 and Q3 are four units
+   each and Q2 forty, every unit a separate instance, so the kit's 10 % area spread of one unit
+   averages out.
+
+sg13_hv PMOS mirrors replace the PNP mirrors
+   SG13G2 has no vertical PNP worth using as a mirror. A common-centroid sg13_hv PMOS mirror
+   forces equal collector currents in the pair and sources the copies into VX (twice the PTAT
+   current), VBE (once) and the two OTA bias inputs. Enable switches cut every branch.
+
+A modulator replaces the comparator and its hysteresis switch
+   A second-order incremental delta-sigma modulator weighs VX against VBE. Its density is
+   :math:`V_X/(V_X + V_{BE})`, so any trip point or hysteresis becomes a digital threshold on the
+   code. The trip and release codes of the overheat flag are registers of the logic.
+
+Ports
+-----
+
+The analog macro (circuit/gimtherm_analog.spice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vddd
+     - supply
+     - 1.2 V
+     - logic supply of the level shifters
+   * - vss
+     - supply
+     - 0 V
+     - ground
+   * - vcm
+     - input
+     - vdda/2
+     - mid-rail bias, from a 1 kΩ source, decoupled by 10 pF inside
+   * - clk
+     - input
+     - 1.2 V
+     - 1 MHz clock, gated by the logic
+   * - enable
+     - input
+     - 1.2 V
+     - high to wake the PTAT core
+   * - run
+     - input
+     - 1.2 V
+     - high for the 128 convert cycles
+   * - bit_out
+     - output
+     - 1.2 V
+     - the bit held in the SR latch
+   * - ready_out
+     - output
+     - 1.2 V
+     - high once the PTAT loop conducts
+
+The logic (rtl/, module gimtherm_logic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active
+   * - start
+     - input
+     - starts one conversion
+   * - continuous
+     - input
+     - converts back to back while high
+   * - ready, bit_in
+     - input
+     - ready_out and bit_out of the analog macro
+   * - trip_code[13:0], release_code[13:0]
+     - input
+     - overheat thresholds on D
+   * - enable, run, clk_analog
+     - output
+     - to the analog macro
+   * - result[13:0]
+     - output
+     - D of the last conversion
+   * - done
+     - output
+     - high for one cycle when result is new
+   * - fault
+     - output
+     - ready did not rise within 64 cycles
+   * - overheat
+     - output
+     - set at D ≥ trip_code, cleared at D ≤ release_code
+
+Operation and timing
+--------------------
+
+One sample takes 135 µs at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Cycles of clk
+     - What happens
+   * - Sleep
+     - any
+     - enable and run low, clk_analog stopped, vdda current under 100 nA
+   * - Wake
+     - 6, counted once ready is high
+     - enable high, run low, the integrators at vcm and the bit held at 0
+   * - Convert
+     - 128
+     - run high from a rising edge of clk, one bit a cycle into the two counters
+   * - Done
+     - 1
+     - result and done registered, then Sleep, or Wake's last cycle in continuous mode
+
+A cycle starts at the rising edge of clk with the sample phase p1 and ends with the integrate
+phase p2 (clk low). At the end of a cycle p2e falls, p2 falls, the strobe rises, the SR latch
+settles, and p1e and p1 rise, all within a non-overlap gap of about 15 ns. The bit held during
+cycle n steers integrator1 in cycle n, and in cycle 1 it is the 0 that run held. The decimator
+samples the bit at the falling edge of clk in each of the 128 convert cycles and does not count
+the decision made at the end of cycle 128.
+
+ready rises from the start-up detector of the PTAT core. The sequencer counts Wake only from
+then, and if ready has not risen within 64 cycles it raises fault and gives no done, so a missing
+or ramping vdda never yields a code.
+
+vddd must be up before enable rises. With vddd absent every ls_up output is low and the analog
+side stays off.
+
+Trim and readout
+----------------
+
+The readout turns the code into the ratio
+
+.. math::
+
+   r = \frac{V_X}{V_{BE}} = \frac{\mu}{1 - \mu}
+
+scales it by a trim factor :math:`t` and reads temperature from a cubic,
+
+.. math::
+
+   T = c_0 + c_1 (t r) + c_2 (t r)^2 + c_3 (t r)^3
+
+The four coefficients are fitted once to the front end at tt and are the same for every part. The
+trim factor is found once per part at 27 °C, as the factor that makes the reading 27 °C. A ratio
+trim is used because a plain offset trim leaves over 1 °C at the slow corner.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification at each corner follows. tt is 3.3 V and 27 °C, ss_cold is ss
+with wcs passives and HBT at 3.0 V and −20 °C, ff_hot is ff with bcs passives and HBT at 3.6 V
+and 140 °C. "Extracted" rows ran on netlists extracted from the drawn core, "schematic, core
+extracted" rows on those with every other block from its schematic, and model rows on the
+real-number model fed by block simulations at the same corner. Rows that are not met are listed,
+with their reasons, in signoff/pending.
+
+.. include:: results.rst
+
+The npn13G2 card is specified from −40 to 125 °C and for VBE from 0.65 to 0.96 V. Every npn13G2
+figure above 125 °C is extrapolated in temperature. VBE of Q3 falls below 0.65 V above 44 to 51 °C
+(frontend bench at the three corners), so from there on the figures are extrapolated in bias as
+well.
+
+Curves
+------
+
+.. figure:: vx_vbe.png
+
+   VX and VBE over temperature at each corner (frontend bench, core extracted)
+
+.. figure:: startup.png
+
+   Start-up from enable at each corner (startup bench, core extracted)
+
+.. figure:: trimmed_error.png
+
+   Error after the one-point trim at 27 °C at each corner (model bench)
+
+.. figure:: conversion.png
+
+   v1, v2 and the bit over one conversion at tt
+
+Layout
+------
+
+The PTAT core and the front end are drawn with the kit's PCells (layout/ptat_core.py and
+layout/bjt_frontend.py). Q1 and Q2 form one common-centroid array with Q1 in the middle and
+dummies around it, and the PMOS mirror is a common-centroid array with dummies. R1 and RX are
+interleaved rppd units with dummies at both ends, and Q3 sits among dummies. ptat_core takes
+139.6 µm by 127.8 µm and bjt_frontend 55.5 µm by 50.0 µm.
+
+.. figure:: ../layout/ptat_core.png
+
+   ptat_core
+
+.. figure:: ../layout/bjt_frontend.png
+
+   bjt_frontend
+
+The plots are made by ``make datasheet``, which runs the benches named in each caption through
+``signoff sim`` and draws them with doc/plots.py. The table is made by doc/results.py from the
+reports of the sign-off run that it names.
