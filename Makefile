@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png
+.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png rtl flow
 
 all: test
 
@@ -32,6 +32,13 @@ test: pytest signoff pending
 # one transistor-level conversion at 27 C, no mismatch, latch preset to 0
 conversion:
 	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner tt --samples 0 --at latch_preset=0
+
+# logic bench in Icarus, and the OpenROAD flow of the logic
+rtl:
+	$(SIGNOFF) sim signoff/gimtherm.toml rtl --corner tt --samples 0
+
+flow:
+	$(SIGNOFF) sim signoff/gimtherm.toml flow --corner tt --samples 0
 
 # any bench at one corner: make bench BENCH=startup CORNER=ss_cold
 bench:
