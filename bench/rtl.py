@@ -8,7 +8,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RTL = ["rtl/clock_gate.sv", "rtl/sequencer.sv", "rtl/decimator.sv", "rtl/gimtherm_logic.sv"]
-MODULATOR = ["bench/rtl/bit_source.sv"]
+MODULATOR = ["model/modulator_model.sv"]
 
 TESTBENCHES = {
     "tb_gimtherm": ["bench/rtl/tb_gimtherm.sv"] + MODULATOR + RTL,

@@ -34,6 +34,7 @@ module tb_gimtherm;
   logic   ready_dead = 1'b0;
   logic   latch_preset = 1'b0;
   logic   fresh_wake = 1'b0;
+  logic   first_bit = 1'b0;
 
   // events of the latest conversion
   integer enable_edge = 0;
@@ -67,7 +68,7 @@ module tb_gimtherm;
     .overheat     (overheat)
   );
 
-  bit_source modulator (
+  modulator_model modulator (
     .clk     (clk_analog),
     .run     (run),
     .bit_out (bit_value)
@@ -98,7 +99,7 @@ module tb_gimtherm;
     end
   end
 
-  // Preset the modulator's latch in every cycle before run rises, to show that run clears it.
+  // Preset the modulator's latch while run is low, so that cycle 1 holds the preset bit.
   always @(negedge clk) begin
     if (enable && !run)
       modulator.latch_state = latch_preset;
@@ -112,6 +113,7 @@ module tb_gimtherm;
             $sformatf("run rose %0d edges after ready, expected %0d", edge_count - ready_edge,
                       READY_TO_RUN));
     fresh_wake = 1'b0;
+    #1 first_bit = bit_value;
     check(enable, "run rose with enable low");
   end
 
@@ -235,9 +237,10 @@ module tb_gimtherm;
     for (index = 0; index < 2; index = index + 1) begin
       latch_preset = index[0];
       convert_once(preset_codes[index]);
+      check(first_bit == latch_preset, $sformatf("cycle 1 held %b with the latch preset to %b",
+                                                 first_bit, latch_preset));
       $display("tb_gimtherm: latch preset %0d at 27 C: D = %0d", index, preset_codes[index]);
     end
-    check(preset_codes[0] == preset_codes[1], "D depends on the latch preset");
     latch_preset = 1'b0;
 
     // temperatures
