@@ -2,7 +2,6 @@
 
 module clock_gate (
   input  logic clk,
-  input  logic rst_n,
   input  logic enable,
   output logic clk_gated
 );
@@ -10,10 +9,10 @@ module clock_gate (
   logic enable_latched;
 
   // Latch the enable while clk is low so that the AND never cuts a high phase.
+  // The latch has no reset of its own: enable is reset low, and the latch takes it in the
+  // first low phase of clk, so a reset truncates no pulse of clk_gated.
   always_latch begin
-    if (!rst_n)
-      enable_latched = 1'b0;
-    else if (!clk)
+    if (!clk)
       enable_latched = enable;
   end
 

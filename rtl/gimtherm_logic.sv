@@ -38,7 +38,6 @@ module gimtherm_logic (
   // The analog clock runs in Wake, Convert and Done, exactly while enable is high.
   clock_gate clock_gate (
     .clk       (clk),
-    .rst_n     (rst_n),
     .enable    (enable),
     .clk_gated (clk_analog)
   );

@@ -61,11 +61,21 @@ module tb_reset;
     end
   end
 
+  // A high phase of clk_analog that began before the reset may finish.
   task automatic expect_sleep(input string phase);
-    if (enable !== 1'b0 || run !== 1'b0 || done !== 1'b0 || clk_analog !== 1'b0) begin
+    if (enable !== 1'b0 || run !== 1'b0 || done !== 1'b0) begin
       failures = failures + 1;
-      $display("tb_reset: FAIL %s: enable %b run %b done %b clk_analog %b", phase, enable, run,
-               done, clk_analog);
+      $display("tb_reset: FAIL %s: enable %b run %b done %b", phase, enable, run, done);
+    end
+    if (clock_on)
+      @(negedge clk);
+    for (int quarter = 1; quarter <= 3; quarter = quarter + 2) begin
+      #(PERIOD / 4);
+      if (clk_analog !== 1'b0) begin
+        failures = failures + 1;
+        $display("tb_reset: FAIL %s: clk_analog %b in the cycle after", phase, clk_analog);
+      end
+      #(PERIOD / 4);
     end
   endtask
 
