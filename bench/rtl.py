@@ -77,7 +77,8 @@ def main():
         # compile
         image = os.path.join(folder, f"{name}.vvp")
         print(f"rtl: compiling {name}", flush=True)
-        run(["iverilog", "-g2012", "-o", image, "-s", name] + sources, folder, f"{name}_compile.log")
+        command = ["iverilog", "-g2012", "-o", image, "-s", name] + sources
+        run(command, folder, f"{name}_compile.log")
 
         # simulate
         print(f"rtl: running {name}", flush=True)

@@ -44,8 +44,6 @@ module tb_gimtherm;
   integer done_rise_edge = 0;
   integer fault_edge = 0;
   integer last_code = 0;
-  integer last_reference = 0;
-  logic   last_overheat = 1'b0;
   real    clk_analog_rise = 0.0;
 
   always #(PERIOD / 2) clk = ~clk;
@@ -78,7 +76,7 @@ module tb_gimtherm;
     checks = checks + 1;
     if (!condition) begin
       failures = failures + 1;
-      $display("tb_gimtherm: FAIL at %0t ns: %s", $time, message);
+      $display("tb_gimtherm: FAIL at %0t: %s", $realtime, message);
     end
   endtask
 
@@ -121,7 +119,7 @@ module tb_gimtherm;
     run_fall_edge = edge_count;
     if (rst_n)
       check(run_fall_edge - run_rise_edge == CONVERT_CYCLES,
-          $sformatf("run was high for %0d cycles", run_fall_edge - run_rise_edge));
+            $sformatf("run was high for %0d cycles", run_fall_edge - run_rise_edge));
   end
 
   // clk_analog only while enabled, and only whole high phases
@@ -133,7 +131,7 @@ module tb_gimtherm;
   always @(negedge clk_analog) begin
     if (rst_n)
       check($realtime - clk_analog_rise == PERIOD / 2,
-          $sformatf("clk_analog high for %0.1f ns", $realtime - clk_analog_rise));
+            $sformatf("clk_analog high for %0.1f ns", $realtime - clk_analog_rise));
   end
 
   always @(posedge enable or negedge enable) begin
@@ -150,8 +148,6 @@ module tb_gimtherm;
     @(negedge clk);
     conversions = conversions + 1;
     last_code = result;
-    last_reference = modulator.d_reference;
-    last_overheat = overheat;
     check(result == modulator.d_reference,
           $sformatf("D = %0d, the model's cascade gives %0d", result, modulator.d_reference));
     @(posedge clk);
@@ -221,6 +217,7 @@ module tb_gimtherm;
   logic   hysteresis_expected[5];
 
   initial begin
+    $timeformat(-9, 1, " ns", 1);
     $display("tb_gimtherm: started");
     temperatures = '{-20.0, 27.0, 85.0, 140.0};
     hysteresis_temperatures = '{90.0, 115.0, 130.0, 115.0, 100.0};
@@ -233,7 +230,7 @@ module tb_gimtherm;
     rst_n = 1'b1;
     wait_cycles(3);
 
-    // latch preset to 0 and to 1 earlier run
+    // latch preset to 0 and to 1 before run
     for (index = 0; index < 2; index = index + 1) begin
       latch_preset = index[0];
       convert_once(preset_codes[index]);
@@ -338,7 +335,7 @@ module tb_gimtherm;
     // trip and release exactly at their codes
     set_temperature(110.0);
     convert_once(code);
-    check(!overheat, "overheat earlier the boundary cases");
+    check(!overheat, "overheat before the boundary cases");
     trip_code = code;
     release_code = code - 100;
     convert_once(code_first);
@@ -351,7 +348,8 @@ module tb_gimtherm;
     release_code = code;
     convert_once(code_first);
     check(!overheat, "overheat stays with D equal to the release code");
-    $display("tb_gimtherm: boundaries at D = %0d: set at the trip code, held between, cleared at the release code", code);
+    $display("tb_gimtherm: D = %0d set overheat at the trip code, held it between the codes %s",
+             code, "and cleared it at the release code");
 
     check(conversions >= 20, $sformatf("only %0d conversions ran", conversions));
     $display("tb_gimtherm: conversions %0d", conversions);

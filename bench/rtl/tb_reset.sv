@@ -82,6 +82,7 @@ module tb_reset;
   integer count;
 
   initial begin
+    $timeformat(-9, 1, " ns", 1);
     $display("tb_reset: started");
 
     // power-up reset with the clock stopped and the analog inputs undefined
