@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png rtl flow
+.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png datasheet results rtl flow
 
 all: test
 
@@ -47,6 +47,15 @@ bench:
 # each block's shortest bench at the crossings the corners miss, outside CI
 crossings: layout
 	$(PYTHON) bench/crossings.py
+
+# datasheet plots into doc/, from the benches named in their captions
+datasheet: layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	$(PYTHON) doc/plots.py
+
+# results tables in doc/results.rst and README.md from the reports in build/signoff
+results:
+	$(PYTHON) doc/results.py --run "$(RUN)"
 
 clean:
 	rm -rf build

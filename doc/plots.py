@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure.waveform import MeasureError, read_table  # noqa: E402
 CONFIG = "signoff/gimtherm.toml"
 BUILD = os.path.join(ROOT, "build", "datasheet")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -131,19 +134,24 @@ def plot_model():
 
 # v1, v2 and bit of one conversion
 def plot_conversion():
-    folders = simulate("conversion", ["tt"], ["--at", "latch_preset=0"])
-    folder = folders["tt"]
-    time, (v1, v2, vcm, _) = read_columns(os.path.join(folder, "loop.dat"), 4)
-    bit_time, (_, _, bit, _) = read_columns(os.path.join(folder, "conversion.dat"), 4)
+    folder = simulate("conversion", ["tt"], ["--at", "latch_preset=0"])["tt"]
+    loop = read_table(os.path.join(folder, "loop.dat"))
+    record = read_table(os.path.join(folder, "conversion.dat"))
+    time = [value * 1e6 for value in loop["time"]]
+    vcm = loop["v(vcm)"]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
-    upper.plot([value * 1e6 for value in time], [a - b for a, b in zip(v1, vcm)], label="v1 - vcm")
-    upper.plot([value * 1e6 for value in time], [a - b for a, b in zip(v2, vcm)], label="v2 - vcm")
+    for name, label in (("v(xdut.xmodulator.v1)", "v1 - vcm"), ("v(xdut.xmodulator.v2)", "v2 - vcm")):
+        upper.plot(time, [a - b for a, b in zip(loop[name], vcm)], linewidth=0.7, label=label)
     upper.set_ylabel("voltage (V)")
     upper.legend(fontsize=7)
     upper.grid(True, linewidth=0.3)
-    lower.plot([value * 1e6 for value in bit_time], bit, color="k", linewidth=0.6)
-    lower.set_ylabel("bit_out (V)")
+    lower.plot([value * 1e6 for value in record["time"]], record["v(bit_out)"], color="k", linewidth=0.5,
+               label="bit_out")
+    lower.plot([value * 1e6 for value in record["time"]], record["v(run)"], color="tab:orange",
+               linewidth=0.8, label="run")
+    lower.set_ylabel("1.2 V logic (V)")
     lower.set_xlabel("time (µs)")
+    lower.legend(fontsize=7, loc="upper right")
     lower.grid(True, linewidth=0.3)
     upper.set_title("One conversion at tt, conversion bench, schematic with core extracted", fontsize=9)
     save(figure, "conversion.png")
@@ -161,7 +169,7 @@ def main(names):
             return 2
         try:
             PLOTS[name]()
-        except (PlotError, OSError, ValueError) as error:
+        except (PlotError, MeasureError, OSError, ValueError) as error:
             print(f"plots: {name}: {error}", file=sys.stderr)
             failed.append(name)
     if failed:
