@@ -34,7 +34,7 @@ def cpu_seconds():
 
 def coefficients(env, header):
     """Model coefficients from block simulations with one header, and from the schematics."""
-    gain1, gain2 = spice.ota_gain(env, header)
+    gain = spice.ota_gain(env, header)
     charge = spice.error_charge(env, header)
     offset, weight = spice.comparator(env, header)
     values = {
@@ -44,8 +44,8 @@ def coefficients(env, header):
         "vcm": env["vdd"] / 2,
         "error_charge": charge["worst"],
         "cf1": spice.CF1,
-        "gain1": gain1,
-        "gain2": gain2,
+        "gain1": gain,
+        "gain2": gain,
         "offset2": charge["residue2"],
         "offset_comparator": offset,
     }
@@ -60,8 +60,7 @@ def coefficient_figures(values, charge):
         "error_charge_fc": 1e15 * values["error_charge"],
         "error_charge_bit0_fc": 1e15 * charge["bit0"],
         "error_charge_bit1_fc": 1e15 * charge["bit1"],
-        "ota_gain1": values["gain1"],
-        "ota_gain2": values["gain2"],
+        "ota_gain": values["gain1"],
         "int2_offset_mv": 1e3 * values["offset2"],
         "comparator_offset_mv": 1e3 * values["offset_comparator"],
     }

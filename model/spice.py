@@ -141,59 +141,48 @@ def frontend_sweep(env, header, name="frontend_sweep"):
 
 # ota gain
 OTA_BODY = """
-* supply and enable at the corner voltage
+* supply through the resistance of the chip's analog grid
 Vdda vdda_pin 0 {vdd}
 Rdda vdda_pin vdda 3
-Venable enable_source 0 {vdd}
-Renable enable_source enable 1k
-Venable_b enable_b_source 0 0
-Renable_b enable_b_source enable_b 1k
 
 * mid-rail bias through 1 kohm, decoupled as in the IP
 Vcms vcms 0 {vdd/2}
 Rcm vcms vcm 1k
 XCcm vcm 0 cap_cmim w=81u l=81u
 
-* bias from the PTAT core
-Xcore vdda 0 enable enable_b e2 vx vbe ibias_ota1 ibias_ota2 ready ptat_core
-Xfrontend 0 e2 vx vbe bjt_frontend
-XCvx vx 0 cap_cmim w=28.3u l=28.3u
-XCvbe vbe 0 cap_cmim w=28.3u l=28.3u
+* ibias stand-in for the ptat_core mirror, as in the error-charge bench: rppd from vdda, about 5 uA at tt
+XRb1 vdda ib1 0 rppd w=0.5u l=90u b=9
 
-* each ota closed at DC alone through 1e12 H, driven at its inverting input through 1 F
-Xota1 vdda 0 vcm inn1 out1 ibias_ota1 ota
-Lfb1 out1 inn1 1e12
-Cin1 inn1 drive 1
-Cload1 out1 0 2p
-Xota2 vdda 0 vcm inn2 out2 ibias_ota2 ota
-Lfb2 out2 inn2 1e12
-Cin2 inn2 drive 1
-Cload2 out2 0 1p
+* ota closed at DC alone through 1e12 H and driven at its inverting input through 1 F, loaded by Cf1
+Xota vdda 0 vcm inn out ib1 ota
+Lfb out inn 1e12
+Cin inn drive 1
+XCload out 0 cap_cmim w=36.4u l=36.4u
 Vdrive drive 0 dc 0 ac 1
 """
 
 
 def ota_gain(env, header):
-    """DC gain of the ota of each integrator, biased by ptat_core, as V/V."""
+    """DC gain of the ota, V/V."""
+
+    # noopiter as in the error-charge bench: the direct Newton pass from zero fails on PSP103
+    # without voltage limiting, and gmin stepping finds the operating point
     control = [
+        "option noopiter",
         "op",
-        "let out1_v = v(out1)",
-        "let out2_v = v(out2)",
-        "print out1_v out2_v",
+        "let out_v = v(out)",
+        "print out_v",
         "ac lin 1 1 1",
-        "let gain1 = mag(v(out1)/v(inn1))",
-        "let gain2 = mag(v(out2)/v(inn2))",
-        "print gain1 gain2",
+        "let gain = mag(v(out)/v(inn))",
+        "print gain",
     ]
     log = ngspice(env, "ota_gain", deck(env, header, "ota DC gain", OTA_BODY, control))
-    found = printed(log, ["out1_v", "out2_v", "gain1", "gain2"])
-    for name in ("out1_v", "out2_v"):
-        if abs(found[name] - env["vdd"] / 2) > 0.05:
-            raise BenchError(f"an ota output rests at {found[name]} V, not at vcm")
-    for name in ("gain1", "gain2"):
-        if not 10 < found[name] < 1e8:
-            raise BenchError(f"{name} = {found[name]} is no ota gain")
-    return found["gain1"], found["gain2"]
+    found = printed(log, ["out_v", "gain"])
+    if abs(found["out_v"] - env["vdd"] / 2) > 0.05:
+        raise BenchError(f"the ota output rests at {found['out_v']} V, not at vcm")
+    if not 10 < found["gain"] < 1e8:
+        raise BenchError(f"{found['gain']} is no ota gain")
+    return found["gain"]
 
 
 # integrator1 error charge and integrator2 residue
