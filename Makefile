@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png
+.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png model model_sweep
 
 all: test
 
@@ -36,6 +36,14 @@ conversion:
 # any bench at one corner: make bench BENCH=startup CORNER=ss_cold
 bench:
 	$(SIGNOFF) sim signoff/gimtherm.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# the model bench at one corner: make model CORNER=ss_cold
+model: layout
+	$(SIGNOFF) sim signoff/gimtherm.toml model --corner $(CORNER) --samples 0
+
+# the model over integrator2's input offset at tt, recorded in model/offset_sweep_tt.txt
+model_sweep:
+	$(PYTHON) model/offset_sweep.py
 
 # each block's shortest bench at the crossings the corners miss, outside CI
 crossings: layout
