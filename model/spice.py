@@ -285,20 +285,26 @@ def _decision(level, name):
 
 
 def _decision_search(name, low, high, fixed, steps):
-    """ngspice lines that bisect level_NAME between low and high for the flip to a one."""
+    """ngspice lines that bisect level_NAME between low and high for the level where the decision flips.
+
+    The decision at low is taken first, so the search holds for either sign of the input's weight.
+    """
 
     # Each transient makes a new plot, so the search keeps its state in the const plot.
-    lines = ["setplot const", f"let low = {low}", f"let high = {high}", "let step = 0", f"while step lt {steps}",
-             "  let middle = (low + high)/2", f"  alterparam {fixed}"]
+    lines = [f"alterparam {fixed}"] + _decision(f"level_{name} = {low}", "low_side")
+    lines += _decision(f"level_{name} = {high}", "high_side")
+    lines += ["setplot const", f"let low = {low}", f"let high = {high}", "let step = 0", f"while step lt {steps}",
+              "  let middle = (low + high)/2"]
     lines += ["  " + line for line in _decision(f"level_{name} = $&middle", "decision")]
     lines += [
-        "  if decision gt 0",
-        "    let high = middle",
-        "  else",
+        "  if decision*low_side gt 0",
         "    let low = middle",
+        "  else",
+        "    let high = middle",
         "  end",
         "  let step = step + 1",
         "end",
+        f"let {name}_sides = low_side*high_side",
     ]
     return lines
 
@@ -307,26 +313,25 @@ def comparator(env, header):
     """Trip point of v2 above vcm, V, and the weight k of v1 on the feed-forward pair."""
     steps = 9
     main_level = 0.03
+    control = ["save v(xcmp.decide_one) v(xcmp.decide_zero)"]
 
-    # either side of the range decides as the loop needs
-    control = ["save v(xcmp.decide_one) v(xcmp.decide_zero)", "alterparam level_ff = 0"]
-    control += _decision(f"level_main = {-main_level}", "below")
-    control += _decision(f"level_main = {main_level}", "above")
-    control += ["print below above"]
+    # trip point of the main pair, which must decide a zero below it and a one above
+    control += _decision_search("main", -main_level, main_level, "level_ff = 0", steps)
+    control += ["let below = low_side", "let above = high_side", "let trip_main_v = (low + high)/2",
+                "print below above trip_main_v"]
 
-    # trip point of the main pair, then the feed-forward level that balances +30 mV on it
-    control += _decision_search("main", -0.03, 0.03, "level_ff = 0", steps)
-    control += ["let trip_main_v = (low + high)/2", "let trip_main_step_v = high - low"]
-    control += _decision_search("ff", -0.06, 0.0, f"level_main = {main_level}", steps)
-    control += ["let balance_ff_v = (low + high)/2", "print trip_main_v trip_main_step_v balance_ff_v"]
+    # feed-forward level that balances +30 mV on the main pair, on either side of vcm
+    control += _decision_search("ff", -2 * main_level, 2 * main_level, f"level_main = {main_level}", steps)
+    control += ["let balance_ff_v = (low + high)/2", "print ff_sides balance_ff_v"]
     log = ngspice(env, "comparator", deck(env, header, "comparator trip point", COMPARATOR_BODY, control))
-    found = printed(log, ["below", "above", "trip_main_v", "trip_main_step_v", "balance_ff_v"])
+    found = printed(log, ["below", "above", "trip_main_v", "ff_sides", "balance_ff_v"])
     if not (found["below"] < -1 and found["above"] > 1):
         raise BenchError(f"the comparator decides {found['below']:.3g} V at -30 mV and {found['above']:.3g} V "
                          "at +30 mV, not a zero below and a one above")
-    offset = found["trip_main_v"]
-    balance = found["balance_ff_v"]
-    if not -0.059 < balance < -0.001 or abs(offset) > 0.029:
+    if found["ff_sides"] > 0:
+        raise BenchError("the feed-forward input does not move the decision within 60 mV of vcm")
+    offset, balance = found["trip_main_v"], found["balance_ff_v"]
+    if abs(offset) > 0.029 or not 0.001 < abs(balance) < 0.059:
         raise BenchError(f"the comparator trips at {offset} V and balances at {balance} V, at an end of the search")
     return offset, (main_level - offset) / -balance
 
