@@ -1,5 +1,8 @@
 # Model bench helpers, without ngspice
 
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -76,3 +79,14 @@ def test_netlist_part_needs_a_control_section(tmp_path):
         spice.netlist_part(deck)
     deck.write_text("title\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
     assert spice.netlist_part(deck) == "R1 a 0 1k"
+
+
+@pytest.mark.parametrize("script", ["model.py", "model_mismatch.py", "noise.py"])
+def test_benches_fail_without_a_corner(script, tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "bench" / script)], env=environment, capture_output=True,
+                            text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "not set" in result.stderr
+    assert "=" not in result.stdout
