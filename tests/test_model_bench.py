@@ -1,5 +1,6 @@
 # Model bench helpers, without ngspice
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -90,3 +91,36 @@ def test_benches_fail_without_a_corner(script, tmp_path):
     assert result.returncode != 0
     assert "not set" in result.stderr
     assert "=" not in result.stdout
+
+
+def test_agreement_compares_the_model_with_the_transistor_code(tmp_path, monkeypatch):
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+
+    # a transistor conversion that gives the code of a known operating point
+    class Conversion:
+        class BenchError(Exception):
+            pass
+
+        @staticmethod
+        def environment():
+            return {"SIGNOFF_HEADER": str(header), "latch_preset": 0}
+
+        @staticmethod
+        def convert(env):
+            assert env["SIGNOFF_HEADER"].endswith("header_27c.spice")
+
+    transistor = {"code_d": 2950, "vx_v": 0.373292, "vbe_v": 0.675063}
+    monkeypatch.setattr(bench, "load_conversion_bench", lambda: Conversion)
+    monkeypatch.setattr(bench, "conversion_figures", lambda folder, vddd: transistor)
+    env = {"folder": str(tmp_path), "SIGNOFF_HEADER": str(header), "temp": 27.0, "vddd": 1.2}
+    results = bench.agreement_figures(env, {"a1": 0.5, "a2": 0.5, "k": 1.47})
+
+    # VX/(VX + VBE) = 0.35592 is code 2938 or so, ten codes from 2950
+    assert results["code_transistor"] == 2950
+    assert abs(results["code_model"] - 2938) <= 3
+    assert results["agreement_pct"] == pytest.approx(100 * abs(results["code_model"] - 2950) / 8256)
+    assert 0.08 < results["agreement_pct"] < 0.2
