@@ -49,9 +49,9 @@ def environment(names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGN
     return values
 
 
-def header_at(env, temperature, source=None):
+def header_at(env, temperature):
     """A copy of the corner's header with its .temp line set to temperature."""
-    source = source or env["SIGNOFF_HEADER"]
+    source = env["SIGNOFF_HEADER"]
     with open(source) as handle:
         text = handle.read()
     changed, count = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temperature:g}", text, flags=re.MULTILINE)
@@ -186,7 +186,7 @@ def ota_gain(env, header):
 
 
 # integrator1 error charge and integrator2 residue
-def errcharge_body(vdd):
+def errcharge_body():
     """The error-charge circuit of its own bench, with the bit switched once between two runs of cycles."""
     body = netlist_part(ERRCHARGE_DECK)
     switch = (3 + ERRCHARGE_CYCLES) * 1e-6 + 100e-9
@@ -227,7 +227,7 @@ def error_charge(env, header):
         f"let residue2_v = residue_sum/{2 * cycles}",
         "print start middle stop error_v_bit0 error_v_bit1 residue2_v",
     ]
-    text = deck(env, header, "integrator1 error charge", errcharge_body(env["vdd"]), control)
+    text = deck(env, header, "integrator1 error charge", errcharge_body(), control)
     log = ngspice(env, "error_charge", text)
     found = printed(log, ["start", "middle", "stop", "error_v_bit0", "error_v_bit1", "residue2_v"])
     for name in ("start", "middle", "stop"):
@@ -342,7 +342,7 @@ def capacitance(width_um, length_um):
 
 
 def _micrometres(word):
-    match = re.fullmatch(r"(" + NUMBER + r")(u?)", word.strip().lower())
+    match = re.fullmatch(r"(" + NUMBER + r")u", word.strip().lower())
     if not match:
         raise BenchError(f"{word!r} is no length in um")
     return float(match.group(1))

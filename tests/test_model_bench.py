@@ -66,7 +66,7 @@ def test_header_at_sets_one_temperature(tmp_path):
 
 
 def test_error_charge_circuit_switches_the_bit_once():
-    body = spice.errcharge_body(3.3)
+    body = spice.errcharge_body()
     assert "bitset" not in body
     assert "Vbit sbit 0 pwl(0 0 7.1e-06 0 7.101e-06 {vdd})" in body
     assert "Vbitb sbitb 0 pwl(0 {vdd} 7.1e-06 {vdd} 7.101e-06 0)" in body
