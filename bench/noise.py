@@ -1,7 +1,6 @@
 # Front-end noise over one conversion, estimated from .noise
 
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
