@@ -60,10 +60,11 @@ model_sweep:
 crossings: layout
 	$(PYTHON) bench/crossings.py
 
-# datasheet plots into doc/, from the benches named in their captions
+# datasheet plots into doc/, from the benches named in their captions, or from the run folders of
+# a finished sign-off run: make datasheet FROM=build/signoff/gimtherm
 datasheet: layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(if $(FROM),--from $(FROM))
 
 # results tables in doc/results.rst and README.md from the reports in build/signoff
 results:

@@ -20,14 +20,15 @@ RUN_FALL = 130.003e-6
 EDGE = 1e-9
 SOURCES = os.path.join(ROOT, "bench", "conversion.sp")
 
-# the conversion: the logic wakes the circuit from sleep, converts and reports within 142 us
+# the conversion: vdda powers up, the logic wakes the circuit, converts and reports within 146 us
 LOGIC = os.path.join(ROOT, "bench", "conversion_logic.sp")
 COSIM = os.path.join(ROOT, "bench", "gimtherm_cosim.sv")
-TRAN = "tran 2n 142u 0 20n"
+TRAN = "tran 2n 146u 0 20n"
 
-# the same with vdda ramped over 100 us: a fault at 65 us at the latest, then a conversion
+# the same with vdda ramped over 100 us: ready, or a fault at 65 us and a second wake, then one
+# conversion that ends by 205 us
 RAMP = os.path.join(ROOT, "bench", "conversion_ramp.sp")
-TRAN_RAMP = "tran 2n 300u 0 20n"
+TRAN_RAMP = "tran 2n 215u 0 20n"
 MEASURED = ["v(clk)", "v(run)", "v(bit_out)", "i(vdda)"]
 LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.sum)"]
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
@@ -224,9 +225,39 @@ def convert(env, circuit=LOGIC, tran=TRAN):
     code, log = ngspice(env, "conversion", deck(env, env["SIGNOFF_HEADER"], body, control, circuit))
     if code != 0:
         raise BenchError(f"ngspice failed: {last_error(log)}")
-    if operating_point_failed(log):
+    if operating_point_failed(without_powered_off_start(log)):
         raise BenchError(f"the operating point or the transient failed: {last_error(log)}")
+    if log != without_powered_off_start(log):
+        check_powered_off_start(env)
     return log
+
+
+def without_powered_off_start(log):
+    """The log without the note of a transient operating point that finished.
+
+    The conversion decks start with vdda at 0 V. No latch of the analog side is powered then, so a
+    transient operating point cannot leave one metastable; check_powered_off_start shows that every
+    recorded node starts at 0 V.
+    """
+    if "transient op finished successfully" not in log.lower():
+        return log
+    return re.sub(r"^Note: Transient op started\s*$", "", log, flags=re.MULTILINE | re.IGNORECASE)
+
+
+def check_powered_off_start(env):
+    """Every recorded node within 50 mV of 0 V at the start of the transient."""
+    for name in ("conversion.dat", "loop.dat"):
+        path = os.path.join(env["SIGNOFF_DIR"], name)
+        try:
+            with open(path) as handle:
+                header, first = handle.readline().split(), handle.readline().split()
+        except OSError as error:
+            raise BenchError(f"cannot read {path}: {error.strerror}") from None
+        if len(header) != len(first) or not header or header[0] != "time":
+            raise BenchError(f"{path} has no first row to check the powered-off start")
+        for vector, word in zip(header[1:], first[1:]):
+            if vector.startswith("v(") and abs(float(word)) > 0.05:
+                raise BenchError(f"the transient operating point left {vector} at {word} V with vdda at 0 V")
 
 
 def statistics(log):

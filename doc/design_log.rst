@@ -323,3 +323,58 @@ clock ls_up's slow falling output alone takes 170 to 190 points a cycle. KLU in 
 cut the factor time of the ss_cold transient from 341 s to 5 s (v1 and v2 agreed to 1 µV over four
 cycles), but with KLU the operating_point bench failed at 4, 1 and 2 points at tt, ss_cold and
 ff_hot, so it was not kept.
+
+The clock gate's latch timed the reset against the falling clock edge
+---------------------------------------------------------------------
+
+*Failure.* In the first flow run OpenSTA reported a hold slack of −299.8 ns on the clock gate, hold
+repair added 176 buffers, and clock-tree synthesis stopped with RSZ-0060 (maximum buffer count).
+
+*Cause.* The clock gate's latch had an asynchronous reset. Synthesis folded the reset into the
+latch's gate, so rst_n was timed as data against the falling edge of clk.
+
+*Fix.* The latch has no reset. enable is reset low and the latch takes it in the first low phase of
+clk, which also means that a reset never cuts a clk_analog pulse short. The flow then routes with no
+violation (flow bench).
+
+The clock tree's root buffer drove 16 cells
+-------------------------------------------
+
+*Failure.* With CTS_BUF_DISTANCE 100 the root buffer of the clock tree drove 16 cells against the
+Liberty fanout limit of 8, one violation in the flow's final report.
+
+*Fix.* CTS_BUF_DISTANCE 50, which leaves no violation.
+
+The ota gain of the model bench had no operating point at ss_cold
+-----------------------------------------------------------------
+
+*Failure.* The model bench's ota gain run, biased from ptat_core, found no operating point at
+ss_cold. ngspice fell back to a transient operating point that left the ota output at 2.97 V, which
+the bench's own range check caught.
+
+*Fix.* The ota is biased by the rppd stand-in of the error-charge bench, with noopiter, as that bench
+does. Its gain is therefore taken at the stand-in's current, not at the current from ptat_core.
+
+The ratio trim hides a constant error charge
+--------------------------------------------
+
+*Failure.* The first planted circuit fault for the model, a larger error charge at integrator1, did
+not fail temperature_error: 8 fC a cycle still left only 0.73 °C after the trim at 27 °C.
+
+*Cause.* A constant error charge moves mu almost in proportion, and the ratio trim scales it out.
+
+*Fix.* The planted fault swaps the drains of the comparator's feed-forward pair, so k becomes about
+−1.5. The patched copy printed temperature_error_c = 9.62 °C at tt against 0.156 °C on the clean
+tree (model bench). The model bench's comparator search accepts either sign of k, so that it
+measures the slip instead of failing on it.
+
+A command bench that exits non-zero has none of its figures judged
+------------------------------------------------------------------
+
+*Failure.* While the transistor conversion at 27 °C stopped, the model bench printed
+temperature_error_c at every corner (0.156, 1.38 and 0.98 °C) but exited non-zero, and signoff
+reported temperature_error as not measured. A throwaway configuration confirmed that signoff
+judges no printed figure of a command bench that exits non-zero.
+
+*Fix.* None needed in the tool: a bench whose simulation fails must exit non-zero. The row is judged
+once the conversion at 27 °C finishes (the entry below).

@@ -25,7 +25,10 @@ that it has not been run yet.
      - run holds the latch at 0 and blocks the strobe, and the count takes the bit held in each of
        the 128 convert cycles at its falling clk edge. The last decision is dropped.
      - ``density_latch_preset`` row (conversion bench at tt and ss_cold, latch preset to 0 and 1);
-       ``tests/test_measure.py`` for the capture edge. The RTL cases are not run yet (no RTL).
+       ``tests/test_measure.py`` for the capture edge; ``logic_bench`` row (rtl bench: the model's
+       latch held at 0 and at 1 in cycle 1, and four back-to-back continuous conversions, every D
+       against the model's own counter cascade); ``decimation`` row (the decimator's D against the
+       measurement code's count of the recorded bit in the transistor conversion)
    * - R2
      - Phase margin was budgeted in the integrate phase only. In hold, reset or offset storage the
        feedback factor nears 1 and the load drops, so 65° in integrate falls to 30 to 50°.
@@ -55,8 +58,9 @@ that it has not been run yet.
        at vcm.
      - ``density_mismatch`` row (five samples): every sample reaches its transient with the nominal
        nodeset, and the conversion stops there as at the corners, so the row is listed in
-       signoff/pending. The conversion bench prints integrator2's stored offset residue once a
-       conversion finishes. The model sweep over the offset is not run yet.
+       signoff/pending. The conversion bench prints integrator2's stored offset residue.
+       ``make model_sweep`` (model/offset_sweep_tt.txt): at 27 °C an offset of 20 mV moves mu by
+       6.1e-4 against 5.9e-4 from the formula, within one code
    * - R6
      - With vddd absent the ls_up latches have both pull-downs off, so enable and enable_b can both be
        high and the core is undefined.
@@ -69,8 +73,9 @@ that it has not been run yet.
      - medium
      - ptat_core raises ready through ls_down, and the sequencer counts Wake from ready and flags a
        fault after 64 cycles without it.
-     - not run yet: the sequencer is not built, so neither the ramped-vdda conversion deck nor the RTL
-       case with ready held low exists
+     - ``logic_bench`` row (rtl bench: ready held low gives a fault and no done, ready late by 40 and
+       60 cycles converts from ready); ramp bench (``bench/conversion_ramp.sp``, vdda ramped over
+       100 µs with start high from t = 0), rows ``ramp_done_before_ready`` and ``ramp_first_code``
    * - R8
      - The start-up row was held to the schematic. A schematic that settles in 4.5 µs can miss 5 µs
        once wiring capacitance on the mirror gate and e2 is drawn, and no configuration checked the
@@ -108,7 +113,8 @@ that it has not been run yet.
      - Q1 and Q3 are four units each and Q2 forty, in common-centroid arrays, and RX is re-sized
        for the crossing at 140 °C.
      - stretch row ``ratio_sigma`` (operating_point bench, five samples at tt, sigma of
-       VX/(VX+VBE) at most 0.002); the model_mismatch bench is not built yet
+       VX/(VX+VBE) at most 0.002) and stretch row ``untrimmed_error`` (model_mismatch bench, ten
+       samples at tt), both missed and printed
    * - R13
      - phase_gen started from its operating point with run low could hold its run latch midway.
      - low

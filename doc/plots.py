@@ -1,5 +1,7 @@
 # Datasheet plots
 
+import argparse
+import csv
 import os
 import subprocess
 import sys
@@ -25,14 +27,22 @@ class PlotError(Exception):
     """A bench that gave no data for a plot."""
 
 
+# a finished sign-off run whose folders the plots read in place of new simulations
+RUN_FOLDER = None
+
+
 def simulate(bench, corners, extra=()):
     """Run one bench at the given corners and return its run folder for each."""
-    out = os.path.join(BUILD, bench)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
-               "--out", out, "-j", str(len(corners)), *extra]
-    print("plots: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout[-2000:], flush=True)
+    if RUN_FOLDER:
+        out = RUN_FOLDER
+        print(f"plots: reading {bench} from {out}", flush=True)
+    else:
+        out = os.path.join(BUILD, bench)
+        command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+                   "--out", out, "-j", str(len(corners)), *extra]
+        print("plots: " + " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(result.stdout[-2000:], flush=True)
     folders = {}
     for corner in corners:
         matches = [name for name in os.listdir(os.path.join(out, "spec", bench))
@@ -120,7 +130,15 @@ def plot_model():
     folders = simulate("model", CORNERS)
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        temperature, (error,) = read_columns(os.path.join(folders[corner], "trimmed_error.dat"), 1)
+        path = os.path.join(folders[corner], "model_sweep.csv")
+        if not os.path.isfile(path):
+            raise PlotError(f"no data file {path}")
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        if len(rows) < 2:
+            raise PlotError(f"{path} holds fewer than two points")
+        temperature = [float(row["temperature_c"]) for row in rows]
+        error = [float(row["error_c"]) for row in rows]
         axis.plot(temperature, error, color=COLOURS[corner], marker=".", label=corner)
     for limit in (-3, 3):
         axis.axhline(limit, color="0.3", linewidth=0.8, linestyle="--")
@@ -161,9 +179,16 @@ PLOTS = {"frontend": plot_frontend, "startup": plot_startup, "model": plot_model
          "conversion": plot_conversion}
 
 
-def main(names):
+def main():
+    global RUN_FOLDER
+    parser = argparse.ArgumentParser()
+    parser.add_argument("plots", nargs="*", help=f"any of {', '.join(PLOTS)}; all by default")
+    parser.add_argument("--from", dest="run_folder",
+                        help="read the run folders of this finished sign-off run, for example build/signoff/gimtherm")
+    arguments = parser.parse_args()
+    RUN_FOLDER = arguments.run_folder and os.path.abspath(arguments.run_folder)
     failed = []
-    for name in names or list(PLOTS):
+    for name in arguments.plots or list(PLOTS):
         if name not in PLOTS:
             print(f"plots: no plot named {name}", file=sys.stderr)
             return 2
@@ -179,4 +204,4 @@ def main(names):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    sys.exit(main())

@@ -17,10 +17,13 @@ and sleeps with every branch off.
 The whole analog circuit is at transistor level. The PTAT core and the bipolar front end are drawn
 (layout/, klayout.db scripts that place the kit's PCells), DRC-clean and LVS-matched, and every bench
 of ``signoff/gimtherm.toml`` simulates them from their extracted netlists; the other blocks are
-simulated from their schematics. The sequencer and decimator, the real-number model and the flow are
-not built yet. Until the logic lands the benches drive clk, enable and run as 1.2 V signals through
-1 kΩ with 1 ns edges, and the measurement code (measure/) decimates the recorded bit the way the
-counter cascade will.
+simulated from their schematics. The sequencer and decimator (rtl/, SystemVerilog) run inside the
+conversion transient through ngspice's d_cosim and Icarus, joined to the analog macro by sg13g2
+stdcell drivers and the level shifters, so D comes from the decimator itself; the measurement code
+(measure/) decimates the recorded bit as well and the two counts are compared. The logic goes
+through the kit's stock OpenROAD flow (flow/). A real-number SystemVerilog model of the modulator
+(model/) takes its coefficients from block simulations at each corner and gives the trimmed
+temperature error over the whole range. The datasheet is doc/datasheet.rst.
 
 Block diagram
 -------------
@@ -30,7 +33,7 @@ Block diagram
    enable --> ptat_core -----------> bjt_frontend --> integrator1 --> integrator2 --> comparator
      ^          | ready, ibias_ota1, ibias_ota2 ----------^---------------^             | bit (3.3 V)
      |          v                                                                       v
-   ls_up <-- sequencer and decimator (1.2 V, not built) <-- ls_down (ready, bit) <------+
+   ls_up <-- sequencer and decimator (1.2 V) <------------ ls_down (ready, bit) <------+
    clk, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered input switches
 ```
 
@@ -131,24 +134,39 @@ of the specification; only its last line ``SIGNOFF PASS`` is signed off. Today
 | Command | What it does |
 |---|---|
 | ``make test`` | pytest, the layout, ``signoff run`` on each configuration in ``signoff/``, then the pending list (``.ci/run`` calls this) |
-| ``make conversion`` | one transistor-level conversion at tt (3.3 V, 27 °C, no mismatch, latch preset to 0), printing VX, VBE, the ratio, D, mu and the density error |
+| ``make conversion`` | one transistor-level conversion at tt (3.3 V, 27 °C, no mismatch, latch preset to 0) with the logic in the loop, printing VX, VBE, the ratio, D from the decimator and from the recorded bit, mu and the density error |
+| ``make model CORNER=tt`` | the model bench at one corner: block coefficients, the trimmed error from -20 to 140 °C and the agreement with one transistor conversion at 27 °C |
+| ``make model_sweep`` | the model swept over integrator2's input offset, into model/offset_sweep_tt.txt |
+| ``make rtl`` | the logic's self-checking testbench and its reset test in Icarus |
+| ``make flow`` | the stock OpenROAD flow on the logic, with the route violations and the slack at the slow and fast corners |
+| ``make datasheet`` | the datasheet's PNG plots into doc/ (``FROM=build/signoff/gimtherm`` reads a finished sign-off run instead of simulating) |
+| ``make results RUN="..."`` | the results tables of doc/results.rst and this README from build/signoff, naming the run that made them |
 | ``make bench BENCH=startup CORNER=ss_cold`` | any bench at one corner |
 | ``make layout`` | both drawn cells into build/layout/ (``make layout_png`` remakes the PNGs in layout/) |
 | ``make crossings`` | each block's shortest bench at the crossings the corners miss, outside CI, into doc/crossings.rst |
 
-The conversion bench, ``bench/conversion.py``, runs one transient from the operating point to the end
-of cycle 128. Under mismatch it first solves the operating point of the same corner without
-mismatch and gives every node of it as a nodeset. It also prints integrator2's stored offset
-residue and the accepted and rejected time points.
+The conversion bench, ``bench/conversion.py``, first solves the circuit's own operating point with
+enable high and run low (under mismatch from a nodeset of every node of the same corner without
+mismatch), which gives the ratio VX/(VX+VBE) that the density is held to. It then runs one transient
+of ``bench/conversion_logic.sp``: vdda powers up over 2 µs while the logic sleeps, start wakes the
+circuit, the sequencer counts Wake from ready, converts for 128 cycles and reports D. It prints
+integrator2's stored offset residue and the accepted and rejected time points too.
+``python3 bench/conversion.py ramp`` (the ramp bench) does the same with vdda ramped over 100 µs
+and start high from t = 0.
 
 Layout of the project
 ---------------------
 
 - circuit/: one SPICE subcircuit a file, the reason for each size beside the device
 - layout/: klayout.db scripts of the drawn core and their PNGs
-- bench/: ngspice decks and command benches, one for each transistor row and for the project's own rows
+- bench/: ngspice decks and command benches, one for each transistor row and for the project's own
+  rows, the logic's testbenches (bench/rtl/) and the d_cosim wrapper of the logic
 - measure/: Python measurement package (bit capture, counter cascade, density error, currents)
+- model/: the real-number model of the modulator, its readout and the generator of the readout cubic
+- rtl/: the sequencer, decimator and clock gate in SystemVerilog
+- flow/: the OpenROAD flow script and its configuration
 - signoff/: the configurations, the copies of the specification's limits, and the pending list
-- doc/: design_review.rst (faults found in the plan and what covers them), design_log.rst, crossings.rst
+- doc/: datasheet.rst and its plots (plots.py), results.rst (made by results.py), design_review.rst
+  (faults found in the plan and what covers them), design_log.rst, crossings.rst
 - tests/: pytest for the measurement code, the benches' own code and the device geometry range;
   tests/cases/ holds their inputs, tests/faults/ the planted faults
