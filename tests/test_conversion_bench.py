@@ -87,3 +87,32 @@ def test_run_source_rises_after_the_third_clock_edge():
     line = bench.run_source(1.2)
     assert line.startswith("Vrun run_source 0 dc 0 pwl(0 0 2.003e-06 0 2.004e-06 1.2 ")
     assert line.endswith("0.000130004 0)")
+
+
+def test_transient_operating_point_passes_only_when_it_finished():
+    finished = "Note: Transient op started\nNote: Transient op finished successfully\n"
+    failed = "Note: Transient op started\nError: Transient op failed, timestep too small\n"
+    assert not bench.operating_point_failed(bench.without_powered_off_start(finished))
+    assert bench.operating_point_failed(bench.without_powered_off_start(failed))
+    assert bench.without_powered_off_start("plain log\n") == "plain log\n"
+
+
+def write_start(folder, clk_start):
+    (folder / "conversion.dat").write_text(
+        f" time v(clk) v(run) v(bit_out) i(vdda)\n 0 {clk_start} 0 0 -1e-3\n 1e-9 0 0 0 0\n")
+    (folder / "loop.dat").write_text(" time v(xdut.xmodulator.v1) v(vcm)\n 0 0.01 0.0\n 1e-9 0 0\n")
+
+
+def test_powered_off_start_holds_every_node_near_zero(tmp_path):
+    env = {"SIGNOFF_DIR": str(tmp_path)}
+    write_start(tmp_path, 0.02)
+    bench.check_powered_off_start(env)
+    write_start(tmp_path, 0.2)
+    with pytest.raises(bench.BenchError):
+        bench.check_powered_off_start(env)
+    write_start(tmp_path, -0.2)
+    with pytest.raises(bench.BenchError):
+        bench.check_powered_off_start(env)
+    (tmp_path / "loop.dat").unlink()
+    with pytest.raises(bench.BenchError):
+        bench.check_powered_off_start(env)
