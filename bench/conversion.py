@@ -23,6 +23,8 @@ SOURCES = os.path.join(ROOT, "bench", "conversion.sp")
 # the conversion: vdda powers up, the logic wakes the circuit, converts and reports within 146 us
 LOGIC = os.path.join(ROOT, "bench", "conversion_logic.sp")
 COSIM = os.path.join(ROOT, "bench", "gimtherm_cosim.sv")
+POWER_UP = ".param vdd_start=0 ramp_time=2u"
+ASLEEP = ".param vdd_start={vdd} ramp_time=1n"
 TRAN = "tran 2n 146u 0 20n"
 
 # the same with vdda ramped over 100 us: ready, or a fault at 65 us and a second wake, then one
@@ -47,10 +49,10 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(values[name]):
             raise BenchError(f"{name} names no file: {values[name]}")
-    preset = os.environ.get("SIGNOFF_LATCH_PRESET", "0")
-    if preset not in ("0", "1", "0.0", "1.0"):
+    preset = os.environ.get("SIGNOFF_LATCH_PRESET")
+    if preset not in (None, "0", "1", "0.0", "1.0"):
         raise BenchError(f"latch_preset must be 0 or 1, not {preset!r}")
-    values["latch_preset"] = int(float(preset))
+    values["latch_preset"] = None if preset is None else int(float(preset))
     values["vdd"] = float(values["SIGNOFF_VDD"])
     values["vddd"] = float(values["SIGNOFF_VDDD"])
     return values
@@ -214,7 +216,16 @@ def convert(env, circuit=LOGIC, tran=TRAN):
     compile_logic(env)
     reference_point(env)
     preset = env["latch_preset"]
-    body = [f".ic v(xdut.bit)={preset * env['vdd']:.6g} v(xdut.bit_b)={(1 - preset) * env['vdd']:.6g}"]
+    if circuit != LOGIC:
+        if preset is not None:
+            raise BenchError("the latch preset is a case of the conversion, not of the ramp")
+        body = []
+    elif preset is None:
+        body = [POWER_UP]
+    else:
+        # A preset needs a powered latch, so the circuit starts asleep with vdda up.
+        vdd = env["vdd"]
+        body = [ASLEEP, f".ic v(xdut.bit)={preset * vdd:.6g} v(xdut.bit_b)={(1 - preset) * vdd:.6g}"]
     body.append(".save " + " ".join(MEASURED + LOOP))
     control = [
         tran,

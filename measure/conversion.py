@@ -109,9 +109,14 @@ def read_logic_log(path):
     return events
 
 
+# done is registered on the rising edge that ends cycle 128, which reaches the analog clock input a
+# bridge and a driver delay after the logic sees it
+EDGE_SKEW = 100e-9
+
+
 def logic_result(events, stop):
     """D that the decimator reported for the conversion that ended at stop."""
-    after = [(moment, code) for moment, code, _ in events["done"] if moment >= stop]
+    after = [(moment, code) for moment, code, _ in events["done"] if moment >= stop - EDGE_SKEW]
     if not after:
         raise MeasureError("the logic gave no result after the conversion")
     return after[0][1]
@@ -168,7 +173,7 @@ def ramp_figures(folder, vddd):
         raise MeasureError("the logic gave no result during the ramp")
     first_done, first_code, _ = min(events["done"])
     bits, _, stop = capture_bits(time, clk, run, bit, vddd)
-    if not stop <= first_done:
+    if not stop - EDGE_SKEW <= first_done:
         raise MeasureError("the first result came before the first conversion ended")
     return {
         "ready_us": 1e6 * first_ready if first_ready is not None else -1.0,

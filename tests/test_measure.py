@@ -351,3 +351,10 @@ def test_ramp_figures_refuse_no_result_and_an_early_one(tmp_path):
     write_ramp_log(tmp_path, ["ready 1200.000 1", "done 100000.000 result 3000 overheat 0"])
     with pytest.raises(MeasureError):
         conversion.ramp_figures(str(tmp_path), VDDD)
+
+
+def test_logic_result_takes_done_on_the_edge_that_ends_the_conversion():
+    events = {"done": [(140.0027e-6, 2939, 0)], "fault": [], "ready": [], "run": []}
+    assert conversion.logic_result(events, 140.0029e-6) == 2939
+    with pytest.raises(MeasureError):
+        conversion.logic_result(events, 140.2e-6)
