@@ -378,3 +378,34 @@ judges no printed figure of a command bench that exits non-zero.
 
 *Fix.* None needed in the tool: a bench whose simulation fails must exit non-zero. The row is judged
 once the conversion at 27 °C finishes (the entry below).
+
+The conversion finishes with the logic in the loop
+--------------------------------------------------
+
+*Failure.* Every transient of the whole conversion circuit driven from bench sources stopped with
+"timestep too small" (the entries above), so no density row could be judged.
+
+*What changed.* The conversion bench now runs the sequencer and decimator as RTL through d_cosim.
+clk, enable and run reach the level shifters from sg13g2_buf_2 drivers, as the logic drives them on
+the chip, instead of through 1 kΩ from 1 ns source ramps, and the transient starts from the
+sleeping circuit instead of the awake one. With that deck the whole conversion ran to the end as one
+transient at tt for clock shifts of 0, 0.25 and 0.5 ns (D = 2939 from the decimator each time, equal
+to the measurement code's count, 0.025 % against the operating-point ratio), and at ff_hot (D = 4146,
+0.033 %). One conversion at tt takes about 105,000 accepted and 43,600 rejected points and
+1,450 CPU s. The earlier stops were never seen with the logic-driven deck. Which of the two changes
+ends them was not separated by a run of its own, and the cause of the rising-edge stop in the
+source-driven deck remains unproven.
+
+*Operating point.* With vdda up and the core off, the operating point of the sleeping circuit at
+ss_cold found no solution (gmin and source stepping failed, NaN in npn13G2's temperature limiter),
+and so did the same circuit with both supplies at 0 V. The schematic core failed the same way, so
+self-heating is not the cause. The deck therefore powers vdda up over 2 µs while the logic sleeps.
+The operating point is taken with vdda at 0 V, where it converged at tt and ff_hot. At ss_cold only
+ngspice's transient operating point finds it. No latch of the analog side is powered there, so that
+point cannot be metastable, and the bench accepts it only when ngspice says it finished and every
+recorded node starts within 50 mV of 0 V. The latch-preset runs need a powered latch, so they start
+asleep with vdda up.
+
+*Cost.* KLU in place of Sparse was tried in the logic-driven deck. It was no faster at tt (16 CPU
+minutes had not reached the end, against 24 for the whole run with Sparse). At ss_cold it failed
+at the initial time point of the sleeping circuit, as Sparse did. The deck keeps Sparse.
