@@ -409,3 +409,17 @@ asleep with vdda up.
 *Cost.* KLU in place of Sparse was tried in the logic-driven deck. It was no faster at tt (16 CPU
 minutes had not reached the end, against 24 for the whole run with Sparse). At ss_cold it failed
 at the initial time point of the sleeping circuit, as Sparse did. The deck keeps Sparse.
+
+The ramped-vdda conversion stops before ready rises
+---------------------------------------------------
+
+*Failure.* The ramp bench (vdda from 0 to 3.3 V over 100 µs, start high from t = 0, tt) stopped with
+"timestep too small" at 28.5 µs, with vdda near 0.94 V, naming an npn13G2 unit of the extracted
+front end. The sequencer had raised enable at 1 µs, so the core was starting up on a supply below
+its headroom. ready had not risen, and no result had been reported.
+
+*Cause.* Not found. The startup bench ramps vdda with enable low and enables the core only once vdda
+is up, so this is the first run in which the core starts while vdda is still rising.
+
+*Fix.* None yet. The rows ramp_done_before_ready and ramp_first_code stay in signoff/pending. The
+sequencer's side of the case, ready held low and ready late, is met in the rtl bench.
