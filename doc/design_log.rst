@@ -423,3 +423,25 @@ is up, so this is the first run in which the core starts while vdda is still ris
 
 *Fix.* None yet. The rows ramp_done_before_ready and ramp_first_code stay in signoff/pending. The
 sequencer's side of the case, ready held low and ready late, is met in the rtl bench.
+
+The source-driven deck stops at the clock level shifter
+-------------------------------------------------------
+
+*Failure.* Before the logic joined the loop, nine more variants of phase_gen, the comparator and
+ls_up were run as one conversion each at tt for clock shifts of 0, 0.25 and 0.5 ns, with the clock
+from 1.2 V through 1 kΩ with 1 ns edges. None finished. Letting the strobe fall with p1e instead of
+p1 took the first stop from 5.5 to 37 µs but broke the operating point at ss_cold. Long-channel
+inverter chains with a pulsed pull-up in ls_up stopped exactly on rising clock edges between 31 and
+46 µs, and so did the same with ls_up's weak chain gated on vss.
+
+*Cause.* With the clock ls_up (Xls_clk) replaced by 3.3 V through 1 kΩ with 1 ns edges, the rest of
+the loop finished at all three shifts at tt and at ff_hot, so the stop lies where the clock ls_up
+joins the loop. Saved nodes at the rising-edge stop showed both_mid and s_pulse_mid of the clock
+ls_up at 2.56 V, held only by devices in subthreshold. ngspice cuts a failed step by 8 and restarts
+Newton from the failed iterate, and PSP103 as OSDI limits no voltage step, so an update of about
+I·h/C at such a node (100 µA for 1 ns into 10 fF is 10 V) runs away. No documented option changes
+the starting point of a retry (read in ngspice's dctran.c, niiter.c and osdiload.c).
+
+*Fix.* The logic-driven deck of the entry above, whose sg13g2_buf_2 driver gives ls_up a sharp
+input edge, finishes with the present ls_up. A clock level shifter with no node held in
+subthreshold stays the next design step.
