@@ -5,11 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-<<<<<<< HEAD
-.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png datasheet results rtl flow
-=======
-.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png model model_sweep
->>>>>>> model
+.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png datasheet results rtl flow model model_sweep
 
 all: test
 
