@@ -392,9 +392,11 @@ sleeping circuit instead of the awake one. With that deck the whole conversion r
 transient at tt for clock shifts of 0, 0.25 and 0.5 ns (D = 2939 from the decimator each time, equal
 to the measurement code's count, 0.025 % against the operating-point ratio), and at ff_hot (D = 4146,
 0.033 %). One conversion at tt takes about 105,000 accepted and 43,600 rejected points and
-1,450 CPU s. The earlier stops were never seen with the logic-driven deck. Which of the two changes
-ends them was not separated by a run of its own, and the cause of the rising-edge stop in the
-source-driven deck remains unproven.
+1,450 CPU s. Those ff_hot and first tt runs still gave the SR latch nodes by .ic at the operating
+point. In the clean-clone CI run of 20102fc, with the final deck and no .ic, tt and all five
+mismatch samples finished (0.017 to 0.034 %), but ff_hot stopped at 36.0 µs, 2.6 ns after a rising
+clock edge, so the rising-edge stop is rarer with the logic's drivers but not gone. Which of the two
+changes makes it rarer was not separated by a run of its own.
 
 *Operating point.* With vdda up and the core off, the operating point of the sleeping circuit at
 ss_cold found no solution (gmin and source stepping failed, NaN in npn13G2's temperature limiter),

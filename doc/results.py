@@ -14,6 +14,8 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 # netlists behind each bench's figures
 SOURCE = {
     "conversion": "schematic, core extracted",
+    "ramp": "schematic, core extracted",
+    "comparator_weight": "schematic",
     "operating_point": "schematic, core extracted",
     "powerdown": "schematic, core extracted",
     "startup": "extracted",
@@ -112,7 +114,36 @@ def cell(values, name, where):
     if sampled:
         key = sampled[0]
         return f"{values[key]:.4g} ({key[1].split(', ', 1)[1]})"
+    samples = [values[key] for key in values if key[0] == name and key[1].startswith(where + " sample ")]
+    if samples:
+        return f"{max(samples, key=abs):.4g} (worst of {len(samples)} samples)"
     return ""
+
+
+def printed_figure(folder, bench, figure, corner, at_cases):
+    """A figure that a run printed though its row failed elsewhere, read from the run's own log."""
+    runs = os.path.join(folder, "spec", bench)
+    names = [f"{corner}_{case}" for case in at_cases] if at_cases else [corner]
+    found = []
+    for name in names:
+        for log in ("command.log", "run.log"):
+            path = os.path.join(runs, name, log)
+            if not os.path.isfile(path):
+                continue
+            with open(path) as handle:
+                for line in handle:
+                    words = line.split()
+                    if len(words) == 3 and words[0] == figure and words[1] == "=":
+                        label = f" ({name[len(corner) + 1:]})" if at_cases else ""
+                        found.append(f"{float(words[2]):.4g}{label}")
+    return ", ".join(found)
+
+
+def at_cases(row):
+    cases = []
+    for parameter, values in row.get("at", {}).items():
+        cases += [f"{parameter}_{value:g}" for value in values]
+    return cases
 
 
 def table(build):
@@ -130,7 +161,10 @@ def table(build):
             if source is None:
                 raise ResultsError(f"no source is known for bench {bench}")
             bound = ["tt"] if row.get("samples") else row.get("corners", CORNERS)
-            corners = [cell(values, row["name"], corner) or ("no value" if corner in bound else "")
+            figure = row["figure"].split(".", 1)[1]
+            corners = [cell(values, row["name"], corner)
+                       or (corner in bound and printed_figure(folder, bench, figure, corner, at_cases(row)))
+                       or ("no value" if corner in bound else "")
                        for corner in CORNERS]
             item = items.get(row["name"])
             lines.append(f"| {row['name']} ({bench}) | {limit_text(row)} | " + " | ".join(corners)
