@@ -125,7 +125,9 @@ simulation beside it for most of the run: 57 minutes of wall time (3,406 s) and 
 time (user plus system), well over the 30 minutes that CI aims at. One conversion at tt takes about
 24 CPU minutes (about 105,000 accepted and 43,600 rejected time points). CI starts fifteen
 conversions between the conversion and model benches, of which four end early, and the one at
-ss_cold is cut off by its 45-minute limit.
+ss_cold is cut off by its 45-minute limit. On a machine with two cores the same CPU time would take
+about two and a half hours, over the 120 minutes that CI has, so the cost of a conversion is the
+next thing to cut.
 
 Commands
 --------
