@@ -395,7 +395,8 @@ to the measurement code's count, 0.025 % against the operating-point ratio), and
 1,450 CPU s. Those ff_hot and first tt runs still gave the SR latch nodes by .ic at the operating
 point. In the clean-clone CI run of 20102fc, with the final deck and no .ic, tt and all five
 mismatch samples finished (0.017 to 0.034 %), but ff_hot stopped at 36.0 µs, 2.6 ns after a rising
-clock edge, so the rising-edge stop is rarer with the logic's drivers but not gone. Which of the two
+clock edge, and the same deck at ff_hot with the clock shifted by 0.25 ns stopped at 61.0 µs, 2.9 ns
+after a rising edge. The rising-edge stop is rarer with the logic's drivers but not gone. Which of the two
 changes makes it rarer was not separated by a run of its own.
 
 *Operating point.* With vdda up and the core off, the operating point of the sleeping circuit at
@@ -421,7 +422,12 @@ front end. The sequencer had raised enable at 1 µs, so the core was starting up
 its headroom. ready had not risen, and no result had been reported.
 
 *Cause.* Not found. The startup bench ramps vdda with enable low and enables the core only once vdda
-is up, so this is the first run in which the core starts while vdda is still rising.
+is up, so this is the first run in which the core starts while vdda is still rising. The same bench
+with the schematic core (``--schematic``, npn13G2 without self-heating) stopped at the same
+28.512 µs, 12 ns after a falling clock edge, now naming Q1, so neither the extraction nor
+self-heating sets the stop. In that run ready rose at 19.8 µs, with vdda near 0.65 V, and fell again
+at 22.8 µs: on a slow ramp the start-up detector can announce a core that has no headroom yet, which
+the next design of the detector must cover.
 
 *Fix.* None yet. The rows ramp_done_before_ready and ramp_first_code stay in signoff/pending. The
 sequencer's side of the case, ready held low and ready late, is met in the rtl bench.
