@@ -24,7 +24,9 @@ that it has not been run yet.
      - high
      - run holds the latch at 0 and blocks the strobe, and the count takes the bit held in each of
        the 128 convert cycles at its falling clk edge. The last decision is dropped.
-     - ``density_latch_preset`` row (conversion bench at tt and ss_cold, latch preset to 0 and 1);
+     - ``density_latch_preset`` row (conversion bench at tt and ss_cold, latch preset to 0 and 1;
+       open: preset 0 at tt is met, preset 1 contradicts the hold and stops at its first time point,
+       and the sleeping circuit at ss_cold finds no operating point);
        ``tests/test_measure.py`` for the capture edge; ``logic_bench`` row (rtl bench: the model's
        latch held at 0 and at 1 in cycle 1, and four back-to-back continuous conversions, every D
        against the model's own counter cascade); ``decimation`` row (the decimator's D against the
@@ -75,7 +77,9 @@ that it has not been run yet.
        fault after 64 cycles without it.
      - ``logic_bench`` row (rtl bench: ready held low gives a fault and no done, ready late by 40 and
        60 cycles converts from ready); ramp bench (``bench/conversion_ramp.sp``, vdda ramped over
-       100 µs with start high from t = 0), rows ``ramp_done_before_ready`` and ``ramp_first_code``
+       100 µs with start high from t = 0), rows ``ramp_done_before_ready`` and ``ramp_first_code``,
+       open: the ramp transient stops at 28.5 µs, and with the schematic core ready rose at vdda
+       near 0.65 V and fell again
    * - R8
      - The start-up row was held to the schematic. A schematic that settles in 4.5 µs can miss 5 µs
        once wiring capacitance on the mirror gate and e2 is drawn, and no configuration checked the
