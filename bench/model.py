@@ -70,9 +70,7 @@ def temperature_figures(env, values):
     """Model codes over the front-end sweep and the readout after the one-point trim."""
     cubic = readout.read_cubic()
     sweep = spice.frontend_sweep(env, env["SIGNOFF_HEADER"])
-    points = [{"vx": vx, "vbe": vbe} for vx, vbe in zip(sweep["vx"], sweep["vbe"])]
-    points.append({"vx": sweep["vx_trim"], "vbe": sweep["vbe_trim"]})
-    codes = icarus.convert(env["folder"], values, points)
+    codes = icarus.convert_sweep(env["folder"], values, sweep)
     ratios = [readout.ratio(readout.density(code)) for code in codes]
     factor = readout.trim_factor(ratios[-1], cubic)
     errors = readout.errors(sweep["temperatures"], ratios[:-1], cubic, factor)

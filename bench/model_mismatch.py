@@ -28,9 +28,7 @@ def main():
         }
         cubic = readout.read_cubic()
         sweep = spice.frontend_sweep(env, env["SIGNOFF_HEADER"])
-        points = [{"vx": vx, "vbe": vbe} for vx, vbe in zip(sweep["vx"], sweep["vbe"])]
-        points.append({"vx": sweep["vx_trim"], "vbe": sweep["vbe_trim"]})
-        codes = icarus.convert(env["folder"], values, points)
+        codes = icarus.convert_sweep(env["folder"], values, sweep)
 
         # read every point with the typical cubic and no trim
         ratios = [readout.ratio(readout.density(code)) for code in codes]

@@ -85,3 +85,10 @@ def convert(folder, common, points, latch_state=0, name="model_bench"):
     if result.returncode != 0:
         raise ModelError(f"vvp failed: {result.stderr.strip()}")
     return parse_codes(result.stdout, len(points))
+
+
+def convert_sweep(folder, values, sweep):
+    """Codes at every point of a front-end sweep, then at its 27 C trim point."""
+    points = [{"vx": vx, "vbe": vbe} for vx, vbe in zip(sweep["vx"], sweep["vbe"])]
+    points.append({"vx": sweep["vx_trim"], "vbe": sweep["vbe_trim"]})
+    return convert(folder, values, points)
