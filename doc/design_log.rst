@@ -393,7 +393,7 @@ transient at tt for clock shifts of 0, 0.25 and 0.5 ns (D = 2939 from the decima
 to the measurement code's count, 0.025 % against the operating-point ratio), and at ff_hot (D = 4146,
 0.033 %). One conversion at tt takes about 105,000 accepted and 43,600 rejected points and
 1,450 CPU s. Those ff_hot and first tt runs still gave the SR latch nodes by .ic at the operating
-point. In the clean-clone CI run of 20102fc, with the final deck and no .ic, tt and all five
+point. In the clean-clone CI runs of 20102fc and f920ed8, with the final deck and no .ic, tt and all five
 mismatch samples finished (0.017 to 0.034 %), but ff_hot stopped at 36.0 µs, 2.6 ns after a rising
 clock edge, and the same deck at ff_hot with the clock shifted by 0.25 ns stopped at 61.0 µs, 2.9 ns
 after a rising edge. The rising-edge stop is rarer with the logic's drivers but not gone. Which of the two
