@@ -29,9 +29,9 @@ pending:
 
 test: pytest signoff pending
 
-# one transistor-level conversion at 27 C, no mismatch, latch preset to 0
+# one transistor-level conversion at 27 C, no mismatch
 conversion:
-	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner tt --samples 0 --at latch_preset=0
+	$(SIGNOFF) sim signoff/gimtherm.toml conversion --corner tt --samples 0
 
 # logic bench in Icarus, and the OpenROAD flow of the logic
 rtl:

@@ -24,13 +24,18 @@ SOURCES = os.path.join(ROOT, "bench", "conversion.sp")
 LOGIC = os.path.join(ROOT, "bench", "conversion_logic.sp")
 COSIM = os.path.join(ROOT, "bench", "gimtherm_cosim.sv")
 POWER_UP = ".param vdd_start=0 ramp_time=2u"
-ASLEEP = ".param vdd_start={vdd} ramp_time=1n"
 TRAN = "tran 2n 146u 0 20n"
 
 # the same with vdda ramped over 100 us: ready, or a fault at 65 us and a second wake, then one
 # conversion that ends by 205 us
 RAMP = os.path.join(ROOT, "bench", "conversion_ramp.sp")
 TRAN_RAMP = "tran 2n 215u 0 20n"
+
+# KLU in the conversion transient alone. Sparse 1.3 spends most of a conversion at -20 C factoring
+# the matrix (1,355 of 1,651 CPU s in the first 24 us at ss_cold, 36 of 214 at tt, with the same
+# points), and KLU gives the same D at tt and loop states within 3 uV. The operating points stay
+# on Sparse, where KLU failed at some points of the operating_point bench.
+KLU = ".option klu"
 MEASURED = ["v(clk)", "v(run)", "v(bit_out)", "i(vdda)"]
 LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.sum)"]
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
@@ -49,10 +54,6 @@ def environment():
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(values[name]):
             raise BenchError(f"{name} names no file: {values[name]}")
-    preset = os.environ.get("SIGNOFF_LATCH_PRESET")
-    if preset not in (None, "0", "1", "0.0", "1.0"):
-        raise BenchError(f"latch_preset must be 0 or 1, not {preset!r}")
-    values["latch_preset"] = None if preset is None else int(float(preset))
     values["vdd"] = float(values["SIGNOFF_VDD"])
     values["vddd"] = float(values["SIGNOFF_VDDD"])
     return values
@@ -215,18 +216,9 @@ def reference_point(env):
 def convert(env, circuit=LOGIC, tran=TRAN):
     compile_logic(env)
     reference_point(env)
-    preset = env["latch_preset"]
-    if circuit != LOGIC:
-        if preset is not None:
-            raise BenchError("the latch preset is a case of the conversion, not of the ramp")
-        body = []
-    elif preset is None:
-        body = [POWER_UP]
-    else:
-        # A preset needs a powered latch, so the circuit starts asleep with vdda up.
-        vdd = env["vdd"]
-        body = [ASLEEP, f".ic v(xdut.bit)={preset * vdd:.6g} v(xdut.bit_b)={(1 - preset) * vdd:.6g}"]
+    body = [] if circuit != LOGIC else [POWER_UP]
     body.append(".save " + " ".join(MEASURED + LOOP))
+    body.append(KLU)
     control = [
         tran,
         "rusage all",

@@ -4,8 +4,7 @@
 * shift of the clock edges
 * bench/conversion.py sets vdd_start and ramp_time. By default vdda powers up over 2 us while the
 * logic sleeps, and the operating point is taken with vdda at 0 V. With vdda up and the core off at
-* -20 C, the operating point of the sleeping circuit found no solution. A latch preset needs a
-* powered latch, so those runs start asleep with vdda up.
+* -20 C, the operating point of the sleeping circuit found no solution.
 .param clk_delay=0
 
 * start high from 3.6 to 4.6 us, one rising clock edge

@@ -111,9 +111,8 @@ def agreement_figures(env, values):
     if abs(env["temp"] - readout.TRIM_C) > 1e-9:
         values, _ = coefficients(env, conversion_env["SIGNOFF_HEADER"])
     point = {"vx": transistor["vx_v"], "vbe": transistor["vbe_v"]}
-    # run holds the latch at 0 until the conversion starts, unless a preset case says otherwise
-    latch_state = conversion_env["latch_preset"] or 0
-    code = icarus.convert(env["folder"], values, [point], latch_state=latch_state, name="agreement_bench")[0]
+    # run holds the latch at 0 until the conversion starts
+    code = icarus.convert(env["folder"], values, [point], latch_state=0, name="agreement_bench")[0]
     return {
         "code_model": code,
         "code_transistor": transistor["code_d"],

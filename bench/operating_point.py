@@ -22,15 +22,16 @@ VX_MIN = 0.2
 # Every MOS gate in these cells is a logic input, except the analog ports listed.
 LOGIC_CELLS = {
     "phase_gen": set(),
+    "ls_clock": set(),
     "ls_up": set(),
     "ls_down": set(),
     "comparator": {"inp", "inn", "inp_ff"},
     "integrator1_core": set(),
     "integrator2_core": set(),
 }
-REQUIRED_CELLS = {"phase_gen", "ls_up", "ls_down", "comparator"}
+REQUIRED_CELLS = {"phase_gen", "ls_clock", "ls_up", "ls_down", "comparator"}
 # Nodes at vddd level besides the drains of devices whose source is on vddd
-LOW_DOMAIN_PORTS = {"ls_up": {"in"}}
+LOW_DOMAIN_PORTS = {"ls_clock": {"in"}, "ls_up": {"in"}}
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 SOURCE_NODES = {"vdda_pin", "vcm_source", "clk_source", "enable_source", "run_source", "vddd"}
 

@@ -2,7 +2,7 @@
 .subckt gimtherm_analog vdda vddd vss vcm clk enable run bit_out ready_out
 
 * level shifters in
-Xls_clk vdda vddd vss clk clk_hv clk_hv_b ls_up
+Xls_clk vdda vddd vss clk clk_hv clk_hv_b ls_clock
 Xls_enable vdda vddd vss enable enable_hv enable_hv_b ls_up
 Xls_run vdda vddd vss run run_hv run_hv_b ls_up
 

@@ -107,7 +107,7 @@ def test_agreement_compares_the_model_with_the_transistor_code(tmp_path, monkeyp
 
         @staticmethod
         def environment():
-            return {"SIGNOFF_HEADER": str(header), "latch_preset": 0}
+            return {"SIGNOFF_HEADER": str(header)}
 
         @staticmethod
         def convert(env):

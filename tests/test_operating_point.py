@@ -111,8 +111,9 @@ def test_garbled_raw(tmp_path, text):
 def test_logic_nodes():
     cells, top = bench.read_netlists([str(CASES / "operating_point_small.spice")])
     logic = bench.logic_nodes(cells, top)
-    assert logic == {"clk": True, "xdut.bit": False, "xdut.clk_hv": False, "xdut.p1": False,
-                     "xdut.xcmp.stage": False, "xdut.xls.in_b": True}
+    assert logic == {"clk": True, "run": True, "xdut.bit": False, "xdut.clk_hv": False, "xdut.p1": False,
+                     "xdut.xcmp.stage": False, "xdut.xls.in_b": True,
+                     "xdut.xlr.in_b": True}
 
 
 def test_missing_logic_cell(tmp_path):
