@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench crossings pending clean layout layout_png datasheet results rtl flow model model_sweep
+.PHONY: all setup test pytest signoff conversion bench crossings shifts pending clean layout layout_png datasheet results rtl flow model model_sweep
 
 all: test
 
@@ -55,6 +55,11 @@ model_sweep:
 # each block's shortest bench at the crossings the corners miss, outside CI
 crossings: layout
 	$(PYTHON) bench/crossings.py
+
+# the conversion at every corner with the clock shifted by 0, 0.25 and 0.5 ns, outside CI, into
+# doc/clock_shifts.rst
+shifts: layout
+	$(PYTHON) bench/shifts.py
 
 # datasheet plots into doc/, from the benches named in their captions, or from the run folders of
 # a finished sign-off run: make datasheet FROM=build/signoff/gimtherm

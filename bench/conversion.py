@@ -56,7 +56,19 @@ def environment():
             raise BenchError(f"{name} names no file: {values[name]}")
     values["vdd"] = float(values["SIGNOFF_VDD"])
     values["vddd"] = float(values["SIGNOFF_VDDD"])
+    values["clk_shift_ns"] = clock_shift(os.environ.get("SIGNOFF_CLK_SHIFT_NS", "0"))
     return values
+
+
+def clock_shift(text):
+    """Delay of every clock edge in ns, a case of make shifts; 0 in sign-off."""
+    try:
+        shift = float(text)
+    except ValueError:
+        raise BenchError(f"clk_shift_ns must be a number, not {text!r}") from None
+    if not 0 <= shift < 500:
+        raise BenchError(f"clk_shift_ns {shift} lies outside 0 to 500 ns")
+    return shift
 
 
 def nominal_header(text):
@@ -217,6 +229,7 @@ def convert(env, circuit=LOGIC, tran=TRAN):
     compile_logic(env)
     reference_point(env)
     body = [] if circuit != LOGIC else [POWER_UP]
+    body.append(f".param clk_delay={env['clk_shift_ns']:.6g}n")
     body.append(".save " + " ".join(MEASURED + LOOP))
     body.append(KLU)
     control = [

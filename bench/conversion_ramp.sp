@@ -1,8 +1,8 @@
 * gimtherm conversion while vdda ramps, start high from the beginning
 .include bench/conversion_circuit.sp
 
-* shift of the clock edges, vdda from 0 V over 100 us
-.param clk_delay=0 vdd_start=0 ramp_time=100u
+* vdda from 0 V over 100 us, clk_delay set by bench/conversion.py
+.param vdd_start=0 ramp_time=100u
 
 * start held high
 Vstart start_source 0 dc {vddd}

@@ -453,3 +453,50 @@ the starting point of a retry (read in ngspice's dctran.c, niiter.c and osdiload
 *Fix.* The logic-driven deck of the entry above, whose sg13g2_buf_2 driver gives ls_up a sharp
 input edge, finishes with the present ls_up. A clock level shifter with no node held in
 subthreshold stays the next design step.
+
+The clock gets a plain shifter, and the transient runs on KLU
+-------------------------------------------------------------
+
+*Failure.* In every clean-clone CI run of the logic-driven deck the conversion at ff_hot stopped with
+"timestep too small" at exactly 36.0026 µs, 2.6 ns after a rising clock edge, and ss_cold ran out of
+its 45-minute limit.
+
+*Cause.* The stop is where the clock passes ls_up, whose weak pull-up stack and both-high detector
+hold nodes that only subthreshold devices drive (the entries above). Those devices exist only for
+the vddd-absent default of enable and run (R6), which the clock does not need. The ss_cold run is
+slow for another reason. It has as many time points as tt, but Sparse 1.3 factors the matrix about
+38 times slower at -20 °C.
+
+*Fix.* The clock has its own shifter, ls_clock: an inverter at vddd, pull-downs of two NMOS in
+series with the lower gate on vddd, the 0.3/1.5 µm cross-coupled PMOS and the output inverters, so
+every node is driven in both states. The conversion transient uses KLU and the operating points stay
+on Sparse. With both, one conversion at each corner (``signoff sim signoff/gimtherm.toml conversion
+--samples 0 -j 3``, schematic with the core extracted, three runs side by side on an eight-core
+machine under load) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D (decimator and recorded bit)
+     - Density error
+     - Accepted, rejected points
+     - CPU time
+   * - tt
+     - 2940
+     - 0.0085 %
+     - 103,014, 42,203
+     - 1,768 s
+   * - ss_cold
+     - 2451
+     - 0.011 %
+     - 103,640, 44,403
+     - 1,968 s
+   * - ff_hot
+     - 4147
+     - 0.0091 %
+     - 100,980, 41,869
+     - 1,811 s
+
+D at tt was 2939 with the clock through ls_up and Sparse, one code from 2940. The cost per conversion
+is still about 30 CPU minutes under load, so the time points a cycle are the next thing to cut.

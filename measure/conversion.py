@@ -86,6 +86,15 @@ def offset_residue_mv(time, summing, vcm, edges, before=30e-9):
     return 1e3 * sum(samples) / len(samples)
 
 
+def points_per_cycle(time, start, stop, cycles):
+    """Accepted time points a convert cycle: every row of a wr_singlescale record is one."""
+    if cycles < 1 or not stop > start:
+        raise MeasureError("no convert cycles to count time points in")
+    if not time or time[0] > start or time[-1] < stop:
+        raise MeasureError("the record does not span the convert cycles")
+    return sum(1 for moment in time if start <= moment < stop) / cycles
+
+
 def read_logic_log(path):
     """Events that the logic wrote during the transient: results, faults, ready and run edges."""
     events = {"done": [], "fault": [], "ready": [], "run": []}
@@ -153,6 +162,7 @@ def figures(folder, vddd):
         "density_error_pct": density_error_pct(mu, ratio),
         "supply_current_ua": -1e6 * average(time, current, start, stop),
         "int2_offset_residue_mv": residue,
+        "points_per_cycle": points_per_cycle(time, start, stop, len(bits)),
     }
 
 

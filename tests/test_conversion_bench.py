@@ -116,3 +116,15 @@ def test_powered_off_start_holds_every_node_near_zero(tmp_path):
     (tmp_path / "loop.dat").unlink()
     with pytest.raises(bench.BenchError):
         bench.check_powered_off_start(env)
+
+
+# clock shift of make shifts
+def test_clock_shift_reads_nanoseconds():
+    assert bench.clock_shift("0.25") == pytest.approx(0.25)
+    assert bench.clock_shift("0") == 0
+
+
+@pytest.mark.parametrize("text", ["", "quarter", "-0.25", "500"])
+def test_clock_shift_refuses_a_garbled_or_far_value(text):
+    with pytest.raises(bench.BenchError):
+        bench.clock_shift(text)

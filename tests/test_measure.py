@@ -231,6 +231,7 @@ def test_post_script_prints_figures(tmp_path):
     assert float(printed["density_error_pct"]) < 0.065
     assert float(printed["supply_current_ua"]) == pytest.approx(50.0, rel=1e-6)
     assert float(printed["int2_offset_residue_mv"]) == pytest.approx(-1.5, abs=1e-6)
+    assert float(printed["points_per_cycle"]) > 0
 
 
 def test_post_script_compares_the_logic_result(tmp_path):
@@ -358,3 +359,18 @@ def test_logic_result_takes_done_on_the_edge_that_ends_the_conversion():
     assert conversion.logic_result(events, 140.0029e-6) == 2939
     with pytest.raises(MeasureError):
         conversion.logic_result(events, 140.2e-6)
+
+
+# accepted time points a convert cycle
+def test_points_per_cycle_counts_rows_inside_the_cycles():
+    time = [0.0, 0.5, 1.0, 1.2, 1.9, 2.0, 2.5, 3.0, 4.0]
+    assert conversion.points_per_cycle(time, 1.0, 3.0, 2) == pytest.approx(2.5)
+    assert conversion.points_per_cycle(time, 1.0, 3.0, 1) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("start, stop, cycles", [(1.0, 5.0, 2), (-1.0, 3.0, 2), (3.0, 1.0, 2), (1.0, 3.0, 0)])
+def test_points_per_cycle_refuses_a_record_that_misses_the_cycles(start, stop, cycles):
+    with pytest.raises(MeasureError):
+        conversion.points_per_cycle([0.0, 1.0, 2.0, 4.0], start, stop, cycles)
+    with pytest.raises(MeasureError):
+        conversion.points_per_cycle([], 1.0, 3.0, 2)
