@@ -25,7 +25,7 @@ and a cascade of two counters reduces the 128 bits to a code D from 0 to 8256, w
       ^          | ready, ibias_ota1, ibias_ota2 ----------^---------------^             | bit (3.3 V)
       |          v                                                                       v
     ls_up <-- sequencer and decimator (1.2 V) <------------ ls_down (ready, bit) <-------+
-    clk, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered input switches
+    clk -> ls_clock, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered switches
 
 The analog part runs from vdda (3.0 to 3.6 V) with sg13_hv devices. The sequencer and decimator
 run from vddd (1.2 V) in sg13g2_stdcell. Between samples every analog branch is off.
@@ -181,8 +181,10 @@ synchroniser registers and counts Wake only from then, so run rises on the eight
 after ready. If ready has not risen within 64 cycles of enable, the sequencer raises fault, gives no
 done and returns to Sleep, so a missing or ramping vdda never yields a code.
 
-vddd must be up before enable rises. With vddd absent every ls_up output is low and the analog
-side stays off.
+vddd must be up before enable rises. With vddd absent the enable and run shifters (ls_up) hold
+their outputs low, so the analog side stays off whatever the clock shifter (ls_clock) does. The
+clock shifter carries no such default, because every one of its nodes is driven while vddd is
+present.
 
 Trim and readout
 ----------------

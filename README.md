@@ -34,11 +34,11 @@ Block diagram
      ^          | ready, ibias_ota1, ibias_ota2 ----------^---------------^             | bit (3.3 V)
      |          v                                                                       v
    ls_up <-- sequencer and decimator (1.2 V) <------------ ls_down (ready, bit) <------+
-   clk, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered input switches
+   clk -> ls_clock, run -> ls_up --> phase_gen --> p1, p1e, p2, p2e, strobe, bit-steered switches
 ```
 
 One block a file in circuit/: ptat_core, bjt_frontend, ota, integrator1, integrator2, comparator,
-phase_gen, ls_up, ls_down, and the parents modulator and gimtherm_analog. Q1 is four npn13G2 units,
+phase_gen, ls_clock, ls_up, ls_down, and the parents modulator and gimtherm_analog. Q1 is four npn13G2 units,
 Q2 forty and Q3 four, each a separate instance, so the kit's 10 % area spread of one unit averages
 out. R1 is 4 rppd units (about 10.6 kΩ) and RX 12.25 units (about 32.5 kΩ), which puts the crossing
 of VX and VBE at 140.3 °C at tt. phase_gen makes every phase in a few gate stages with RC delay
@@ -141,7 +141,7 @@ of the specification; only its last line ``SIGNOFF PASS`` is signed off. Today
 | Command | What it does |
 |---|---|
 | ``make test`` | pytest, the layout, ``signoff run`` on each configuration in ``signoff/``, then the pending list (``.ci/run`` calls this) |
-| ``make conversion`` | one transistor-level conversion at tt (3.3 V, 27 °C, no mismatch, latch preset to 0) with the logic in the loop, printing VX, VBE, the ratio, D from the decimator and from the recorded bit, mu and the density error |
+| ``make conversion`` | one transistor-level conversion at tt (3.3 V, 27 °C, no mismatch) with the logic in the loop, printing VX, VBE, the ratio, D from the decimator and from the recorded bit, mu and the density error |
 | ``make model CORNER=tt`` | the model bench at one corner: block coefficients, the trimmed error from -20 to 140 °C and the agreement with one transistor conversion at 27 °C |
 | ``make model_sweep`` | the model swept over integrator2's input offset, into model/offset_sweep_tt.txt |
 | ``make rtl`` | the logic's self-checking testbench and its reset test in Icarus |
@@ -150,6 +150,7 @@ of the specification; only its last line ``SIGNOFF PASS`` is signed off. Today
 | ``make results RUN="..."`` | the results tables of doc/results.rst and this README from build/signoff, naming the run that made them |
 | ``make bench BENCH=startup CORNER=ss_cold`` | any bench at one corner |
 | ``make layout`` | both drawn cells into build/layout/ (``make layout_png`` remakes the PNGs in layout/) |
+| ``make shifts`` | the conversion at tt, ss_cold and ff_hot with the clock shifted by 0, 0.25 and 0.5 ns, outside CI, into doc/clock_shifts.rst |
 | ``make crossings`` | each block's shortest bench at the crossings the corners miss, outside CI, into doc/crossings.rst |
 
 The conversion bench, ``bench/conversion.py``, first solves the circuit's own operating point with
