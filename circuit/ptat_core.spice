@@ -106,8 +106,8 @@ XMPO1a ibias_ota1 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=
 XMPO1b ibias_ota1 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
 XMPO2a ibias_ota2 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
 XMPO2b ibias_ota2 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
-XMPSa copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, feeds the detector
-XMPSb copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPSa sense pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, feeds the start-up detector
+XMPSb copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, feeds the headroom check
 XMPD1 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
 XMPD2 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
 XMPD3 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
@@ -125,10 +125,10 @@ XMNC cas disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMND sense disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the detector
 
 * detect the running loop
-* Sense rises only while the mirror copy beats a fixed 0.8 uA sink and vdda clears
-* cas + VTP, so ready cannot rise on a supply too low for the mirror. The sink is a
-* stack of narrow 10 um channels, the longest the hv card covers.
-XMPH sense cas copy vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; headroom check, on once vdda > cas + VTP
+* Sense rises once the mirror copy beats a fixed 0.8 uA sink, and start then releases the
+* injector. This path has no headroom check, so it can change state in the subthreshold region
+* of a slow vdda ramp; it never drives ready by itself. The sink is a stack of narrow 10 um
+* channels, the longest the hv card covers.
 XMNL0 sense enable leak0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sink switch, small gate
 XMNL1 leak0 vdda leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink, twelve in series give about 0.8 uA
 XMNL2 leak1 vdda leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
@@ -145,6 +145,24 @@ XMNL12 leak11 vdda vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1
 XMPI start sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter, l=1u for leakage
 XMNI start sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
 
+* qualify ready on headroom
+* The other copy half feeds headroom through XMPH, whose gate is on cas, against XMNK and QK,
+* a quarter-size replica of XMN1 and one Q1 unit on the same gate. Both sides scale with the
+* loop current, so the comparison holds at any current level, and XMPH passes that quarter only
+* once vdda clears cas + VTP, above the level at which the mirror and the cascodes saturate.
+XMPH headroom cas copy vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on once vdda > cas + VTP, wide so that ss_cold keeps 0.2 V above the trip at 3.0 V
+XMNK headroom cas sink_c vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; XMN1 at a quarter of its width, so it carries a quarter of I at cas
+XQK sink_c sink_c vss vss npn13G2 Nx=1 selft=0 ; one Q1 unit, diode-connected so that it never saturates
+XMNH headroom start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears headroom while the injector runs or the core is off
+
+* combine the two checks
+* A NAND of headroom and sense, so that ready needs both. Its series pull-down also keeps
+* ready_b high while both inputs sit at mid-rail in the subthreshold region of a slow ramp.
+XMPG1 ready_b headroom vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+XMPG2 ready_b sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+XMNG1 ready_b headroom ready_stack vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+XMNG2 ready_stack sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+
 * kick the loop
 * Start swings rail to rail, so the injector sits at VGS = 0 once the loop runs.
 XMNS1 pg start inject1 vss sg13_hv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long pair, limits the kick to a few uA
@@ -152,6 +170,6 @@ XMNS2 inject1 start inject vss sg13_hv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p
 XMNS3 inject enable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; enable switch
 
 * drive ready
-XMPR ready start vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the route to ls_down
-XMNR ready start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
+XMPR ready ready_b vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the route to ls_down
+XMNR ready ready_b vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
 .ends ptat_core

@@ -36,7 +36,8 @@ def land(channel, net, x, layer):
 
 # npn array
 # Six rows of 13. Q1 takes the middle column of the four inner rows, Q2 the other inner
-# places, dummies the ring. Channel r lies above npn row r, channel -1 below row 0.
+# places, dummies the ring. The ring's bottom middle place holds QK, the diode of the
+# headroom check's sink. Channel r lies above npn row r, channel -1 below row 0.
 transistor = layout.create_cell("npn13G2", "SG13_dev", {"Nx": 1})
 NPN_ROWS = 6
 NPN_COLUMNS = 13
@@ -44,7 +45,7 @@ NPN_PITCH_X = 7.2
 NPN_PITCH_Y = 7.6
 NPN_X = 0.0
 NPN_Y = 0.0
-npn_nets = ["vss", "e2", "c2", "c1"]
+npn_nets = ["vss", "e2", "c2", "c1", "sink_c"]
 
 for channel in range(-1, NPN_ROWS):
     for index, net in enumerate(npn_nets):
@@ -58,6 +59,8 @@ for row in range(NPN_ROWS):
         inner = 1 <= row <= NPN_ROWS - 2 and 1 <= column <= NPN_COLUMNS - 2
         if inner and column == NPN_COLUMNS // 2:
             collector, base, emitter = "c1", "c1", "vss"
+        elif row == 0 and column == NPN_COLUMNS // 2:
+            collector, base, emitter = "sink_c", "sink_c", "vss"
         elif inner:
             collector, base, emitter = "c2", "c1", "e2"
         else:
@@ -90,7 +93,7 @@ def mirror_row(drains):
 
 
 # mirror halves, point-symmetric about the centre of the two rows, dummies at the ends
-mirror_a = ["vdda", "ibias_ota1", "vx", "copy", "cas", "pg", "vbe", "vx", "ibias_ota2", "vdda"]
+mirror_a = ["vdda", "ibias_ota1", "vx", "sense", "cas", "pg", "vbe", "vx", "ibias_ota2", "vdda"]
 mirror_b = ["vdda", "ibias_ota2", "vx", "vbe", "pg", "cas", "copy", "vx", "ibias_ota1", "vdda"]
 
 # MOS rows, bottom to top
@@ -106,7 +109,11 @@ rows = [
         ("nmosHV", "1u", "1u", "disable", ["vss", "sense"]),
         ("nmosHV", "1u", "1u", "enable", ["leak0", "sense"]),
         ("nmosHV", "1u", "1u", "sense", ["vss", "start"]),
-        ("nmosHV", "1u", "1u", "start", ["vss", "ready"]),
+        ("nmosHV", "1u", "1u", "ready_b", ["vss", "ready"]),
+        ("nmosHV", "1u", "1u", "start", ["vss", "headroom"]),
+        ("nmosHV", "2u", "2u", "cas", ["sink_c", "headroom"]),
+        ("nmosHV", "1u", "1u", "sense", ["vss", "ready_stack"]),
+        ("nmosHV", "1u", "1u", "headroom", ["ready_stack", "ready_b"]),
         ("nmosHV", "1u", "1u", "enable", ["vss", "inject"]),
         ("nmosHV", "0.5u", "7.5u", "start", ["inject", None, "pg"]),
         ("ptap", "vss"),
@@ -127,9 +134,11 @@ rows = [
         ("ntap", "vdda"),
         ("pmosHV", "1u", "1u", "enable", ["vdda", "disable"]),
         ("pmosHV", "1u", "1u", "enable", ["vdda", "pg"]),
-        ("pmosHV", "2u", "1u", "cas", ["copy", "sense"]),
+        ("pmosHV", "4u", "1u", "cas", ["copy", "headroom"]),
         ("pmosHV", "1u", "1u", "sense", ["vdda", "start"]),
-        ("pmosHV", "2u", "1u", "start", ["vdda", "ready"]),
+        ("pmosHV", "1u", "1u", "headroom", ["vdda", "ready_b"]),
+        ("pmosHV", "1u", "1u", "sense", ["vdda", "ready_b"]),
+        ("pmosHV", "2u", "1u", "ready_b", ["vdda", "ready"]),
         ("ntap", "vdda"),
     ]),
 ]
@@ -248,7 +257,19 @@ for number, (kind, items, height, gates, diffusions) in enumerate(plans):
 channels_of = {}
 for (channel, net) in landings:
     channels_of.setdefault(net, set()).add(channel)
-trunk_nets = sorted(net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS)
+# order the trunks, the quiet nets next to the array and vdda between them and the switching nets
+# With ready's trunk beside pg's, ready's rise coupled about 5 fF into the mirror gate and moved
+# vx by 1.3 % for half a microsecond.
+QUIET_NETS = ["e2", "c1", "c2", "sink_c", "cas", "pg", "copy", "vbe", "vx", "ibias_ota1", "ibias_ota2"]
+
+
+def trunk_order(net):
+    if net in QUIET_NETS:
+        return (0, QUIET_NETS.index(net), net)
+    return (1 if net == "vdda" else 2, 0, net)
+
+
+trunk_nets = sorted((net for net in channels_of if len(channels_of[net]) > 1 or net in PORTS), key=trunk_order)
 TRUNK_RIGHT = NPN_X - 5.0
 trunk_x = {net: TRUNK_RIGHT - index * TRACK_PITCH for index, net in enumerate(trunk_nets)}
 
