@@ -32,20 +32,20 @@ XRD4 vss vss vss rppd w=1u l=10u b=0 ; dummy
 
 * surround Q3 with dummies
 * Q3 takes the middle four places of a 4 x 4 array, dummies the ring around them.
-XQ3_1 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
-XQ3_2 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
-XQ3_3 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
-XQ3_4 vbe vbe vss vss npn13G2 Nx=1 selft=0 ; Q3 unit, same as a Q1 unit
-XQD1 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD2 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD3 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD4 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD5 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD6 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD7 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD8 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD9 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD10 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD11 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD12 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQ3_1 vbe vbe vss vss npn13G2 Nx=1 ; Q3 unit, same as a Q1 unit
+XQ3_2 vbe vbe vss vss npn13G2 Nx=1 ; Q3 unit, same as a Q1 unit
+XQ3_3 vbe vbe vss vss npn13G2 Nx=1 ; Q3 unit, same as a Q1 unit
+XQ3_4 vbe vbe vss vss npn13G2 Nx=1 ; Q3 unit, same as a Q1 unit
+XQD1 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD2 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD3 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD4 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD5 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD6 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD7 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD8 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD9 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD10 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD11 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD12 vss vss vss vss npn13G2 Nx=1 ; dummy
 .ends bjt_frontend

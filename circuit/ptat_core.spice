@@ -4,84 +4,84 @@
 * set up the 1:10 pair
 * The array is six rows of 13. Q1 takes the middle place of the four inner rows, Q2 the other
 * inner places, and dummies fill the outer ring.
-XQ1_1 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ1_2 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ1_3 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ1_4 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ2_1 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_2 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_3 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_4 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_5 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_6 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_7 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_8 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_9 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_10 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_11 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_12 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_13 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_14 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_15 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_16 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_17 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_18 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_19 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_20 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_21 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_22 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_23 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_24 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_25 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_26 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_27 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_28 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_29 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_30 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_31 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_32 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_33 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_34 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_35 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_36 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_37 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_38 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_39 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_40 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQD1 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD2 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD3 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD4 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD5 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD6 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD7 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD8 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD9 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD10 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD11 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD12 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD13 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD14 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD15 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD16 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD17 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD18 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD19 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD20 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD21 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD22 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD23 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD24 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD25 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD26 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD27 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD28 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD29 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD30 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD31 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD32 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD33 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD34 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQ1_1 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ1_2 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ1_3 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ1_4 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ2_1 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_2 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_3 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_4 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_5 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_6 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_7 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_8 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_9 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_10 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_11 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_12 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_13 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_14 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_15 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_16 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_17 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_18 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_19 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_20 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_21 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_22 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_23 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_24 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_25 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_26 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_27 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_28 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_29 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_30 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_31 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_32 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_33 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_34 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_35 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_36 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_37 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_38 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_39 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_40 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQD1 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD2 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD3 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD4 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD5 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD6 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD7 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD8 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD9 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD10 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD11 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD12 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD13 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD14 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD15 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD16 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD17 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD18 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD19 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD20 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD21 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD22 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD23 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD24 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD25 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD26 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD27 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD28 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD29 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD30 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD31 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD32 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD33 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD34 vss vss vss vss npn13G2 Nx=1 ; dummy
 
 * cascode the collectors
 * The diode-connected cascode on Q1 sets the shared gate, so Q2's collector sits within
@@ -152,7 +152,7 @@ XMNI start sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * once vdda clears cas + VTP, above the level at which the mirror and the cascodes saturate.
 XMPH headroom cas copy vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on once vdda > cas + VTP, wide so that ss_cold keeps 0.2 V above the trip at 3.0 V
 XMNK headroom cas sink_c vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; XMN1 at a quarter of its width, so it carries a quarter of I at cas
-XQK sink_c sink_c vss vss npn13G2 Nx=1 selft=0 ; one Q1 unit, diode-connected so that it never saturates
+XQK sink_c sink_c vss vss npn13G2 Nx=1 ; one Q1 unit, diode-connected so that it never saturates
 XMNH headroom start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears headroom while the injector runs or the core is off
 
 * combine the two checks
