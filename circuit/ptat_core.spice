@@ -126,9 +126,9 @@ XMND sense disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68
 
 * detect the running loop
 * Sense rises once the mirror copy beats a fixed 0.8 uA sink, and start then releases the
-* injector. This path has no headroom check, so it can change state in the subthreshold region
-* of a slow vdda ramp; it never drives ready by itself. The sink is a stack of narrow 10 um
-* channels, the longest the hv card covers.
+* injector. This check has no headroom of its own and can flip while a slow vdda ramp is still
+* below a volt, so it never raises ready alone. The sink is a stack of narrow 10 um channels,
+* the longest the hv card covers.
 XMNL0 sense enable leak0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sink switch, small gate
 XMNL1 leak0 vdda leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink, twelve in series give about 0.8 uA
 XMNL2 leak1 vdda leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
@@ -145,23 +145,23 @@ XMNL12 leak11 vdda vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1
 XMPI start sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter, l=1u for leakage
 XMNI start sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
 
-* qualify ready on headroom
-* The other copy half feeds headroom through XMPH, whose gate is on cas, against XMNK and QK,
-* a quarter-size replica of XMN1 and one Q1 unit on the same gate. Both sides scale with the
-* loop current, so the comparison holds at any current level, and XMPH passes that quarter only
-* once vdda clears cas + VTP, above the level at which the mirror and the cascodes saturate.
-XMPH headroom cas copy vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on once vdda > cas + VTP, wide so that ss_cold keeps 0.2 V above the trip at 3.0 V
-XMNK headroom cas sink_c vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; XMN1 at a quarter of its width, so it carries a quarter of I at cas
-XQK sink_c sink_c vss vss npn13G2 Nx=1 ; one Q1 unit, diode-connected so that it never saturates
-XMNH headroom start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears headroom while the injector runs or the core is off
+* check the headroom
+* The other copy half drives headroom through XMPH against a quarter-size replica of the Q1
+* branch on the same cascode gate. Both currents follow the loop current, so the comparison
+* holds in subthreshold too, and XMPH passes the quarter only once vdda exceeds cas + VTP, which
+* lies above the level where the mirror and the cascodes saturate (about 0.6 V above it at tt).
+XMPH headroom cas copy vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, so the trip at ss_cold stays 0.25 V below 3.0 V
+XMNK headroom cas sink_c vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; XMN1 at a quarter of its width
+XQK sink_c sink_c vss vss npn13G2 Nx=1 ; one Q1 unit, diode-connected so it cannot saturate
+XMNH headroom start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds headroom low while the injector runs or the core is off
 
-* combine the two checks
-* A NAND of headroom and sense, so that ready needs both. Its series pull-down also keeps
-* ready_b high while both inputs sit at mid-rail in the subthreshold region of a slow ramp.
-XMPG1 ready_b headroom vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
-XMPG2 ready_b sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
-XMNG1 ready_b headroom ready_stack vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
-XMNG2 ready_stack sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand
+* combine the checks
+* The series pull-down keeps ready_b high while both inputs float near mid-rail, as they do
+* below about 0.9 V on a slow ramp.
+XMPG1 ready_b headroom vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
+XMPG2 ready_b sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
+XMNG1 ready_b headroom ready_stack vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
+XMNG2 ready_stack sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
 
 * kick the loop
 * Start swings rail to rail, so the injector sits at VGS = 0 once the loop runs.

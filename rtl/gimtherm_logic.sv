@@ -8,7 +8,7 @@ module gimtherm_logic (
   output logic        done, fault, overheat
 );
 
-  logic last_cycle;
+  logic last_cycle, clock_on;
 
   sequencer sequencer (
     .clk        (clk),
@@ -17,6 +17,7 @@ module gimtherm_logic (
     .continuous (continuous),
     .ready      (ready),
     .enable     (enable),
+    .clock_on   (clock_on),
     .run        (run),
     .last_cycle (last_cycle),
     .fault      (fault)
@@ -35,10 +36,10 @@ module gimtherm_logic (
     .overheat     (overheat)
   );
 
-  // The analog clock runs in Wake, Convert and Done, exactly while enable is high.
+  // The analog clock runs from ready in Wake through Convert and Done.
   clock_gate clock_gate (
     .clk       (clk),
-    .enable    (enable),
+    .enable    (clock_on),
     .clk_gated (clk_analog)
   );
 

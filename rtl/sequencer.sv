@@ -11,6 +11,7 @@ module sequencer #(
   input  logic continuous,
   input  logic ready,
   output logic enable,
+  output logic clock_on,
   output logic run,
   output logic last_cycle,
   output logic fault
@@ -41,6 +42,11 @@ module sequencer #(
   assign request = (start && !start_prev) || continuous;
 
   assign last_cycle = (state == CONVERT) && (cycle_count == 7'(CONVERT_CYCLES - 1));
+
+  // clock the analog side only once ready has been read in Wake
+  // On a slowly rising vdda the clock level shifter and phase_gen cannot switch cleanly far below
+  // the headroom level, so the analog clock waits for ready and then runs to the end of the sample.
+  assign clock_on = enable && (ready_sync || state != WAKE);
 
   // step the state
   always_ff @(posedge clk or negedge rst_n) begin

@@ -122,10 +122,11 @@ module tb_gimtherm;
             $sformatf("run was high for %0d cycles", run_fall_edge - run_rise_edge));
   end
 
-  // clk_analog only while enabled, and only whole high phases
+  // clk_analog only while enabled and past ready, and only whole high phases
   always @(posedge clk_analog) begin
     clk_analog_rise = $realtime;
     check(clk && enable, "clk_analog rose outside a high phase of clk with enable high");
+    check(ready || run, "clk_analog rose in Wake before ready");
   end
 
   always @(negedge clk_analog) begin
