@@ -51,7 +51,8 @@ XMseen_p ready_seen_b ready_ramp vddd vddd sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0
 .save v(vddd) v(vdda_ramp) v(vx_ramp) v(ready_ramp) v(ready_seen_b) v(xcore_ramp.c1) v(xcore_ramp.c2) v(vbe_ramp)
 
 .control
-tran 5n 130u
+* cap the step at 20 ns, which resolves the start-up from enable well inside its 5 us limit
+tran 5n 130u 0 20n
 
 * keep the waveforms for the datasheet plots
 wrdata startup.dat v(enable) v(vx) v(vbe) v(ready)
