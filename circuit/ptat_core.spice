@@ -4,84 +4,84 @@
 * set up the 1:10 pair
 * The array is six rows of 13. Q1 takes the middle place of the four inner rows, Q2 the other
 * inner places, and dummies fill the outer ring.
-XQ1_1 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ1_2 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ1_3 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ1_4 c1 c1 vss vss npn13G2 Nx=1 selft=0 ; Q1 unit
-XQ2_1 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_2 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_3 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_4 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_5 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_6 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_7 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_8 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_9 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_10 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_11 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_12 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_13 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_14 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_15 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_16 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_17 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_18 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_19 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_20 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_21 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_22 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_23 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_24 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_25 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_26 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_27 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_28 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_29 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_30 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_31 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_32 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_33 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_34 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_35 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_36 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_37 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_38 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_39 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQ2_40 c2 c1 e2 vss npn13G2 Nx=1 selft=0 ; Q2 unit
-XQD1 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD2 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD3 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD4 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD5 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD6 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD7 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD8 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD9 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD10 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD11 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD12 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD13 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD14 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD15 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD16 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD17 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD18 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD19 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD20 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD21 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD22 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD23 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD24 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD25 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD26 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD27 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD28 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD29 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD30 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD31 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD32 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD33 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
-XQD34 vss vss vss vss npn13G2 Nx=1 selft=0 ; dummy
+XQ1_1 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ1_2 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ1_3 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ1_4 c1 c1 vss vss npn13G2 Nx=1 ; Q1 unit
+XQ2_1 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_2 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_3 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_4 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_5 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_6 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_7 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_8 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_9 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_10 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_11 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_12 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_13 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_14 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_15 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_16 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_17 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_18 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_19 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_20 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_21 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_22 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_23 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_24 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_25 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_26 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_27 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_28 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_29 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_30 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_31 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_32 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_33 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_34 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_35 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_36 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_37 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_38 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_39 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQ2_40 c2 c1 e2 vss npn13G2 Nx=1 ; Q2 unit
+XQD1 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD2 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD3 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD4 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD5 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD6 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD7 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD8 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD9 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD10 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD11 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD12 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD13 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD14 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD15 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD16 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD17 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD18 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD19 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD20 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD21 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD22 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD23 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD24 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD25 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD26 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD27 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD28 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD29 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD30 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD31 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD32 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD33 vss vss vss vss npn13G2 Nx=1 ; dummy
+XQD34 vss vss vss vss npn13G2 Nx=1 ; dummy
 
 * cascode the collectors
 * The diode-connected cascode on Q1 sets the shared gate, so Q2's collector sits within
@@ -106,8 +106,8 @@ XMPO1a ibias_ota1 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=
 XMPO1b ibias_ota1 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
 XMPO2a ibias_ota2 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
 XMPO2b ibias_ota2 pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
-XMPSa copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, feeds the detector
-XMPSb copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit
+XMPSa sense pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, feeds the start-up detector
+XMPSb copy pg vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; half unit, feeds the headroom check
 XMPD1 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
 XMPD2 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
 XMPD3 vdda vdda vdda vdda sg13_hv_pmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy
@@ -125,10 +125,10 @@ XMNC cas disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XMND sense disable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the detector
 
 * detect the running loop
-* Sense rises only while the mirror copy beats a fixed 0.8 uA sink and vdda clears
-* cas + VTP, so ready cannot rise on a supply too low for the mirror. The sink is a
-* stack of narrow 10 um channels, the longest the hv card covers.
-XMPH sense cas copy vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; headroom check, on once vdda > cas + VTP
+* Sense rises once the mirror copy beats a fixed 0.8 uA sink, and start then releases the
+* injector. This check has no headroom of its own and can flip while a slow vdda ramp is still
+* below a volt, so it never raises ready alone. The sink is a stack of narrow 10 um channels,
+* the longest the hv card covers.
 XMNL0 sense enable leak0 vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sink switch, small gate
 XMNL1 leak0 vdda leak1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink, twelve in series give about 0.8 uA
 XMNL2 leak1 vdda leak2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1.34u pd=1.34u ; sink stack
@@ -145,6 +145,24 @@ XMNL12 leak11 vdda vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.11p ad=0.11p ps=1
 XMPI start sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter, l=1u for leakage
 XMNI start sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inverter
 
+* check the headroom
+* The other copy half drives headroom through XMPH against a quarter-size replica of the Q1
+* branch on the same cascode gate. Both currents follow the loop current, so the comparison
+* holds in subthreshold too, and XMPH passes the quarter only once vdda exceeds cas + VTP, which
+* lies above the level where the mirror and the cascodes saturate (about 0.6 V above it at tt).
+XMPH headroom cas copy vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide, so the trip at ss_cold stays 0.25 V below 3.0 V
+XMNK headroom cas sink_c vss sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; XMN1 at a quarter of its width
+XQK sink_c sink_c vss vss npn13G2 Nx=1 ; one Q1 unit, diode-connected so it cannot saturate
+XMNH headroom start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds headroom low while the injector runs or the core is off
+
+* combine the checks
+* The series pull-down keeps ready_b high while both inputs float near mid-rail, as they do
+* below about 0.9 V on a slow ramp.
+XMPG1 ready_b headroom vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
+XMPG2 ready_b sense vdda vdda sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
+XMNG1 ready_b headroom ready_stack vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
+XMNG2 ready_stack sense vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand, l=1u for leakage
+
 * kick the loop
 * Start swings rail to rail, so the injector sits at VGS = 0 once the loop runs.
 XMNS1 pg start inject1 vss sg13_hv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long pair, limits the kick to a few uA
@@ -152,6 +170,6 @@ XMNS2 inject1 start inject vss sg13_hv_nmos w=0.5u l=7.5u ng=1 as=0.17p ad=0.17p
 XMNS3 inject enable vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; enable switch
 
 * drive ready
-XMPR ready start vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the route to ls_down
-XMNR ready start vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
+XMPR ready ready_b vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the route to ls_down
+XMNR ready ready_b vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; output inverter
 .ends ptat_core
