@@ -429,8 +429,8 @@ self-heating sets the stop. In that run ready rose at 19.8 µs, with vdda near 0
 at 22.8 µs: on a slow ramp the start-up detector can announce a core that has no headroom yet, which
 the next design of the detector must cover.
 
-*Fix.* None yet. The rows ramp_done_before_ready and ramp_first_code stay in signoff/pending. The
-sequencer's side of the case, ready held low and ready late, is met in the rtl bench.
+*Fix.* The entries "ready pulsed on a slow vdda ramp below a volt" and "The ramped-vdda conversion
+stopped at the clock level shifter" below.
 
 The source-driven deck stops at the clock level shifter
 -------------------------------------------------------
@@ -500,3 +500,92 @@ machine under load) gave:
 
 D at tt was 2939 with the clock through ls_up and Sparse, one code from 2940. The cost per conversion
 is still about 30 CPU minutes under load, so the time points a cycle are the next thing to cut.
+
+ready pulsed on a slow vdda ramp below a volt
+---------------------------------------------
+
+*Failure.* The core alone (schematic) was ramped from 0 V to vdda over 100 µs with enable high, with
+ready read through ls_down's input stage. ls_down read ready high at 0.62 V (tt), 0.78 V (ss_cold)
+and 0.77 V (ff_hot), and low again 1 to 4 µs later. The final rise came at 2.45, 2.74 and 1.82 V.
+At ff_hot that is below the 1.96 V where the PTAT current comes within 1 % of its final value.
+
+*Cause.* The fixed sink is twelve long devices in series with their gates on vdda, and below about
+1 V it conducts almost nothing, so the detector nodes sit near mid-rail on leakage. XMPH checked only
+the voltage above cas, against a sink that does not follow the loop current. The injector also stays
+on until ready, which overdrives the loop (vx 0.72 V against 0.373 V at 2.4 V, tt).
+
+*Fix.* The detector has two paths. One half of the mirror copy feeds sense against the 0.8 µA stack,
+which only releases the injector. The other half feeds headroom through XMPH (4/1 µm, gate on cas)
+against a quarter-size replica of the Q1 branch on the same cascode gate (XMNK and one diode-connected
+npn13G2 unit, QK), so both currents follow the loop current and the comparison holds in
+subthreshold too. ready is the NAND of headroom and sense, and its series pull-down keeps ready low
+while both inputs float near mid-rail below about 0.9 V. With XMPH at 8/1 µm and a sink npn whose base
+was on c1, ready still pulsed once at 0.80 V at ff_hot. QK replaces the bottom-middle dummy of the
+npn array. On the extracted startup bench (``signoff sim signoff/gimtherm.toml startup``) ready
+rises at 2.583, 2.755 and 2.291 V at tt, ss_cold and ff_hot, after the PTAT current has settled at
+2.013, 2.066 and 1.954 V, and never falls again within the ramp. Start-up from enable takes 0.726,
+0.816 and 0.713 µs. The rows ready_headroom and ready_steady hold these figures.
+
+ready's rise moved vx by 1.3 % through the trunk beside pg
+----------------------------------------------------------
+
+*Failure.* On the extracted startup bench the first headroom detector gave ready_margin_v of
+-0.0057 V (tt) and -0.0065 V (ss_cold), and vx dipped from 0.3732 V to 0.3683 V for about 0.5 µs as
+ready rose.
+
+*Cause.* The trunks were placed in alphabetical order, which put ready next to pg. The extracted
+netlist has 5.3 fF between them, so the 2.6 V step of ready lifted the mirror gate.
+
+*Fix.* The trunks are ordered with the quiet nets next to the array and vdda between them and the
+switching nets. The margin at tt became 0.570 V.
+
+The ramped-vdda conversion stopped at the clock level shifter
+-------------------------------------------------------------
+
+*Failure.* With the new detector, the ramp bench at tt still stopped at 28.5192 µs with vdda at
+0.941 V, naming an npn13G2 unit of the extracted core, after 6,964 accepted and 2,392 rejected
+points.
+
+*Cause.* The same deck was run again with every node saved. In the last 30 ns only the clock
+shifter's nodes moved. set_b had been kicked to -0.26 V by the falling clk and rose through the
+cross-coupled PMOS, which had only 0.94 V of VSG, reaching 0.29 V in a final 7.2 ns step where the
+output inverter starts to switch, and the next step failed. No core node moved more than 3 mV. The
+analog clock ran from enable, so the shifter and phase_gen switched every cycle on a supply far below
+their range.
+
+*Fix.* The sequencer clocks the analog side only once ready has been read in Wake (clock_on is enable
+and, in Wake, the synchronised ready). The rtl bench checks that clk_analog never rises in Wake
+before ready, which the old RTL fails 164 times. Three runs of the ramp bench at tt were recorded:
+
+1. New detector, analog clock from enable: stop at 28.5192 µs.
+2. Analog clock from ready: the transient ran to 215 µs (21,544 accepted and 3,218 rejected points).
+   The sequencer timed out at 65.0 µs, before ready at 78.3 µs, and start held high gave no second
+   request, so there was no code.
+3. The host drops start from 66.25 to 68.25 µs after the fault: ready at 78.29 µs (vdda 2.58 V), run
+   from 86.0 µs, done at 214.0 µs, no result before ready, D = 2960 from the decimator and the
+   recorded bit alike, 109,850 accepted and 42,805 rejected points, 1,660 CPU s.
+
+The first code after the vdda ramp reads 0.69 % high
+----------------------------------------------------
+
+*Failure.* In run 3 above, D = 2960 against 2939.7 from the operating point at full vdda, an error of
+0.689 % against 0.2 %.
+
+*Cause.* The conversion starts at 86 µs, while vdda (2.84 V) and the bench's vcm (vdda/2) still rise
+for the first 14 of the 128 cycles. vcm moves by about 8 mV between the sample and integrate phases
+of those cycles, and the bottom plate of Cs1 carries that step into integrator1. A scratch copy of
+the deck with vcm ramped to 1.65 V by 80 µs and then held gave D = 2926 (-0.468 %), so the moving vcm
+accounts for about +34 codes and the rest of the ramp for about -14.
+
+*Fix.* None. The code is taken on a supply that is still ramping, and ramp_first_code stays in
+signoff/pending.
+
+The schematic core took no npn13G2 self-heating
+-----------------------------------------------
+
+*Failure.* The schematic set selft=0 on every npn13G2, while the netlists that signoff extracts from
+the drawn core carry no instance parameters and take the kit's default selft=1.
+
+*Fix.* selft=0 is removed from ptat_core and bjt_frontend. The frontend bench at tt gives vx_27_v =
+0.373292 V, vbe_27_v = 0.675063 V and crossing_c = 140.356 °C on the schematic (``--schematic``) and
+on the extracted core alike, and both print the self-heating limiter's NaN notice once.
