@@ -15,6 +15,7 @@ RUNS = [
      ["ss_hot_low", "ff_cold_low", "tt_passives_wcs", "tt_passives_bcs"]),
     ("integrator1", ["errcharge", "errcharge_strobing"], ["ss_hot_low", "ff_cold_low", "tt_passives_wcs", "tt_passives_bcs"]),
     ("comparator and level shifters", ["comparator", "strobe"], ["sf_cold_low", "fs_cold_low"]),
+    ("operating point of the conversion circuit", ["operating_point"], ["sf", "fs"]),
 ]
 
 CORNERS = {
@@ -24,6 +25,8 @@ CORNERS = {
     "tt_passives_bcs": "tt MOS, bcs passives and HBT, 3.3 V, vddd 1.2 V, 27 °C",
     "sf_cold_low": "sf MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C",
     "fs_cold_low": "fs MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C",
+    "sf": "sf MOS, typical passives, 3.3 V, vddd 1.2 V, 27 °C, and the bench's grid of -20 to 140 °C and 3.0 to 3.6 V",
+    "fs": "fs MOS, typical passives, 3.3 V, vddd 1.2 V, 27 °C, and the bench's grid of -20 to 140 °C and 3.0 to 3.6 V",
 }
 
 

@@ -17,6 +17,13 @@ XMreset_en reset_tail vddd vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.9p ad=0.9
 XMset_p set_b reset_b vdda vdda sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long, so the stacks win at ss, 1.08 V and 3.6 V
 XMreset_p reset_b set_b vdda vdda sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ long, so the stacks win at ss, 1.08 V and 3.6 V
 
+* latch leakers
+* A vdda ramp with vddd absent couples both latch nodes up through the output PMOS gates, and
+* the off stacks leak too little to bring the low one down, so its output inverter drew tens
+* of microamperes. These always-off devices pull the low node to vss by leakage.
+XMset_leak set_b vss vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ outleaks the off stack and the latch PMOS
+XMreset_leak reset_b vss vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ outleaks the off stack and the latch PMOS
+
 * output inverters
 XMout_n out set_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ drives phase_gen's input and the route
 XMout_p out set_b vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ balanced with 1u NMOS
