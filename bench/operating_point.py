@@ -335,6 +335,19 @@ def point(env, header, temp, vdd, logic, nodeset, name):
     return judge(env, log, values, temp, vdd, logic), values, found, seconds
 
 
+def starting_guess(values):
+    """A nodeset of every circuit node of a solved point."""
+    return {node: value for node, value in values.items() if "#" not in node and node not in SOURCE_NODES}
+
+
+def nearest(solved, key):
+    """The solved point closest to key, a step of 20 C counting as much as 0.3 V, or None."""
+    if not solved:
+        return None
+    temp, vdd = key
+    return min(solved, key=lambda other: (abs(other[0] - temp) / 20 + abs(other[1] - vdd) / 0.3, other))
+
+
 def grid(env, mismatch):
     """The nominal circuit runs the whole grid, a mismatch sample only its corner's own point."""
     own = (env["temp"], env["vdd"])
@@ -361,9 +374,8 @@ def main():
           f"{len(logic)} logic nodes checked, {'mismatch sample with a nominal nodeset' if nominal else 'nominal'}",
           flush=True)
 
-    failures, total, corner_values = 0, 0.0, None
+    results, total = {}, 0.0
     for index, (temp, vdd) in enumerate(points):
-        label = f"{temp:g} C, {vdd:g} V"
         try:
             nodeset = None
             if nominal:
@@ -371,13 +383,44 @@ def main():
                 total += seconds
                 if reasons:
                     raise BenchError(f"the nominal point for the nodeset failed: {'; '.join(reasons)}")
-                nodeset = {node: value for node, value in values.items()
-                           if "#" not in node and node not in SOURCE_NODES}
+                nodeset = starting_guess(values)
             reasons, values, found, seconds = point(env, env["SIGNOFF_HEADER"], temp, vdd, logic, nodeset,
                                                     f"point{index}")
             total += seconds
         except (BenchError, OSError, ValueError) as error:
             reasons, values, found, seconds = [str(error)], None, None, 0.0
+        results[(temp, vdd)] = (reasons, values, found, seconds)
+
+    # solve each point that found no solution from zero again, from its nearest solved neighbour
+    # ngspice's own homotopies (gmin and source stepping, the transient operating point) end
+    # with every node at NaN at scattered points of the sf, fs and ff grids, and which points
+    # fail changes with any edit of the netlist. A nodeset only starts Newton; the point must
+    # still converge and is judged as any other.
+    guessed = 0
+    if not nominal:
+        solved = {key: result[1] for key, result in results.items() if not result[0]}
+        for index, key in enumerate(points):
+            reasons, values, found, seconds = results[key]
+            neighbour = nearest(solved, key) if found is None else None
+            if neighbour is None:
+                continue
+            try:
+                retry = point(env, env["SIGNOFF_HEADER"], key[0], key[1], logic,
+                              starting_guess(solved[neighbour]), f"point{index}_guess")
+            except (BenchError, OSError, ValueError) as error:
+                retry = ([str(error)], None, None, 0.0)
+            total += retry[3]
+            guessed += 1
+            label = f"nodeset from {neighbour[0]:g} C, {neighbour[1]:g} V"
+            if retry[0]:
+                results[key] = (reasons + [f"with a {label}: {'; '.join(retry[0])}"], None, None, seconds)
+            else:
+                results[key] = ([], retry[1], f"{retry[2]} with a {label}", seconds + retry[3])
+
+    failures, corner_values = 0, None
+    for temp, vdd in points:
+        reasons, values, found, seconds = results[(temp, vdd)]
+        label = f"{temp:g} C, {vdd:g} V"
         if reasons:
             failures += 1
             print(f"failed at {label}: {'; '.join(reasons)}", flush=True)
@@ -389,6 +432,7 @@ def main():
 
     print(f"CPU time of ngspice {total:.1f} s", flush=True)
     print(f"op_failures = {failures}")
+    print(f"op_from_neighbour = {guessed}")
     if corner_values:
         print(f"vx_v = {corner_values['xdut.vx']:.6g}")
         print(f"vbe_v = {corner_values['xdut.vbe']:.6g}")

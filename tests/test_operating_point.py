@@ -135,3 +135,26 @@ def test_ratio():
 def test_ratio_of_a_dead_core(vx, vbe):
     with pytest.raises(bench.BenchError):
         bench.ratio(vx, vbe)
+
+
+# starting point for a point that found no solution from zero
+def test_nearest_prefers_the_closer_temperature_at_the_same_supply():
+    solved = {(20, 3.3): {}, (60, 3.3): {}, (40, 3.6): {}}
+    assert bench.nearest(solved, (40, 3.3)) == (20, 3.3)
+    assert bench.nearest(solved, (50, 3.3)) == (60, 3.3)
+
+
+def test_nearest_weighs_supply_against_temperature():
+    solved = {(0, 3.3): {}, (40, 3.0): {}}
+    assert bench.nearest(solved, (40, 3.3)) == (40, 3.0)
+    assert bench.nearest({(-20, 3.3): {}, (40, 3.0): {}}, (40, 3.3)) == (40, 3.0)
+    assert bench.nearest({(30, 3.3): {}, (40, 3.0): {}}, (40, 3.3)) == (30, 3.3)
+
+
+def test_nearest_of_nothing():
+    assert bench.nearest({}, (27, 3.3)) is None
+
+
+def test_starting_guess_leaves_out_sources_and_branches():
+    values = {"xdut.vx": 0.4, "vdda_pin": 3.3, "vdda#branch": -1e-4, "xdut.p1": 3.3}
+    assert bench.starting_guess(values) == {"xdut.vx": 0.4, "xdut.p1": 3.3}
