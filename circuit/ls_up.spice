@@ -17,10 +17,10 @@ XMreset_p reset_b set_b vdda vdda sg13_hv_pmos w=0.3u l=1.5u ng=1 as=0.09p ad=0.
 
 * vddd detector, absent high without vddd
 * With vddd present the stack holds absent at vss and only leakage flows. Nothing turns on
-* when vddd falls, so the leakers' off-state current lifts absent instead, within microseconds
-* when hot and after milliseconds at 27 C. A vdda ramp with vddd absent lifts it through the
-* lift capacitor. absent has no keeper, because a keeper flipped by leakage alone made the
-* whole-circuit transient stop at its onset, so absent ramps and the inverters follow.
+* when vddd falls, so the leakers' off-state current lifts absent instead. That took about
+* 5 us at ff and 140 C and takes milliseconds or longer at 27 C and below. A vdda ramp with
+* vddd absent lifts absent through the lift capacitor. absent has no keeper, because a keeper
+* flipped by leakage alone made the whole-circuit transient stop at its onset.
 XMdet_n1 absent vddd det_mid1 vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of three long devices leaks little
 XMdet_n2 det_mid1 vddd det_mid2 vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of three long devices leaks little
 XMdet_n3 det_mid2 vddd vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ stack of three long devices leaks little
