@@ -589,3 +589,65 @@ the drawn core carry no instance parameters and take the kit's default selft=1.
 *Fix.* selft=0 is removed from ptat_core and bjt_frontend. The frontend bench at tt gives vx_27_v =
 0.373292 V, vbe_27_v = 0.675063 V and crossing_c = 140.356 °C on the schematic (``--schematic``) and
 on the extracted core alike, and both print the self-heating limiter's NaN notice once.
+
+A leakage-driven keeper stopped the power-down transient
+--------------------------------------------------------
+
+*Failure.* The first enable and run shifter with a vddd detector had a keeper on the detector node
+(absent). The powerdown bench at ff_hot stopped with "timestep too small" at 234.45 µs, naming an
+npn13G2 of the extracted core. A keeper of L = 10 µm, a balanced inverter and larger capacitors
+stopped at the keeper's onset too (234.65, 239.95 and 243.4 µs), and so did the schematic core.
+Without the core and front end the deck finished.
+
+*Cause.* Leakage of a few nA lifted absent into a keeper loop with µA of gain, so the flip happened
+inside one time step. The Newton iterates then went far enough to trip the rppd vmax warnings and put
+NaN into the self-heating of an extracted npn13G2.
+
+*Fix.* absent has no keeper. The pull-up of the inverter after it is cut by off, so the regeneration
+stays in the present and off pair, and a vddd stack on off undoes the cut when vddd returns.
+powerdown then met 53.19 nA at ff_hot.
+
+The vddd detector drew current while absent was between the rails
+-----------------------------------------------------------------
+
+*Failure.* On ls_up alone, with vddd absent after the vdda ramp, the vdda current was 411 nA at tt,
+and after vddd fell at ff_hot it was 0.8 µA from 250 to 270 µs.
+
+*Cause.* absent coupled up to only 0.76 of vdda and the leakage ramp was slow, so the following
+inverter conducted through both devices the whole time.
+
+*Fix.* The pull-up cut by off described above. ls_up alone then drew 2 nA or less in every window
+at tt, ss_cold, ff_hot, sf and fs.
+
+The clock shifter drew 25 µA with vddd absent
+---------------------------------------------
+
+*Failure.* With the first ls_clock the powerdown bench at ff_hot measured 24,591 nA in the
+vddd-absent window.
+
+*Cause.* The vdda ramp coupled both latch nodes of ls_clock up through the gates of its output PMOS.
+reset_b stayed at 0.88 V because its off stacks leak too little, so its output inverter conducted
+through both devices.
+
+*Fix.* Always-off NMOS leakers on set_b and reset_b. The powerdown windows then read 38.5 nA (vddd
+absent), 53.2 nA (vddd present) and 51.0 nA (vddd fallen).
+
+The operating point of the whole circuit fails from zero at scattered points
+----------------------------------------------------------------------------
+
+*Failure.* With the reworked enable and run shifters, gmin stepping, source stepping and the
+transient operating point all ended with every node at NaN ("The temperature limiting function
+received NaN") at some points of the operating_point grid: 5 of 28 at sf and 4 at ff_hot. With the
+plain clock shifter in all three places 3 points failed at sf, and with the schematic core 1 of the
+5 failing sf points still failed.
+
+*Cause.* Not found. Which points fail changes with any edit of the netlist. Taking out the
+detector's leakers moved the ff_hot failures to one other point and gave 6 at sf.
+
+*Fix.* The operating_point bench solves a point that finds no solution from zero again from a
+nodeset of its nearest solved neighbour, the same starting guess that the conversion bench takes
+from the nominal point for a mismatch sample. The nodeset only starts Newton, and the point must
+converge and is judged as any other. The bench prints how many points needed it
+(op_from_neighbour): 0 at tt, 3 at ss_cold, 4 at ff_hot, 7 at sf and 9 at fs, with op_failures 0 at
+all five. The fragility from zero is open, and a circuit whose every point converges from zero has
+not been found.
