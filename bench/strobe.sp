@@ -13,7 +13,7 @@ Vrun run_src 0 PWL(0 0 2103n 0 2104n {vddd})
 Rrun run_src run 1k
 
 * level shifters and phase generator
-Xls_clk vdda vddd 0 clk clk_hv clk_hv_b ls_up
+Xls_clk vdda vddd 0 clk clk_hv clk_hv_b ls_clock
 Xls_run vdda vddd 0 run run_hv run_hv_b ls_up
 Xgen vdda 0 clk_hv run_hv p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b strobe store store_b reset reset_b join join_b phase_gen
 
@@ -61,11 +61,13 @@ let rises = step gt 0.5
 let strobes_while_run_low = mean(rises*(tstep lt 2400n))*length(rises)
 let strobe_count = mean(rises)*length(rises)
 
-* strobe after p2e at each rising edge with run held high, and its fall after p1
+* strobe after p2e at each rising edge with run held high, p1e after the strobe, and the
+* strobe fall after p1e
 * Each time is cleared first, so a crossing that is missing fails the row instead of
 * reusing the value of the cycle before.
 let strobe_delay_ns = 1e3
-let strobe_fall_after_p1_ns = 1e3
+let strobe_fall_after_p1e_ns = 1e3
+let p1e_after_strobe_ns = 1e3
 let p2_delay_ns = 1e3
 let k = 3
 while k < 7
@@ -73,12 +75,14 @@ while k < 7
   let t_p2e = 1
   let t_p2 = 0
   let t_rise = 0
-  let t_p1_fall = 1
+  let t_p1e_rise = 0
+  let t_p1e_fall = 1
   let t_fall = 0
   meas tran t_p2e when v(p2e)=$&half fall=1 td=$&edge > /dev/null
   meas tran t_p2 when v(p2)=$&half fall=1 td=$&edge > /dev/null
   meas tran t_rise when v(strobe)=$&half rise=1 td=$&edge > /dev/null
-  meas tran t_p1_fall when v(p1)=$&half fall=1 td=$&edge > /dev/null
+  meas tran t_p1e_rise when v(p1e)=$&half rise=1 td=$&edge > /dev/null
+  meas tran t_p1e_fall when v(p1e)=$&half fall=1 td=$&edge > /dev/null
   meas tran t_fall when v(strobe)=$&half fall=1 td=$&edge > /dev/null
   if t_rise - t_p2e < strobe_delay_ns*1e-9
     let strobe_delay_ns = (t_rise - t_p2e)*1e9
@@ -86,8 +90,11 @@ while k < 7
   if t_p2 - t_p2e < p2_delay_ns*1e-9
     let p2_delay_ns = (t_p2 - t_p2e)*1e9
   end
-  if t_fall - t_p1_fall < strobe_fall_after_p1_ns*1e-9
-    let strobe_fall_after_p1_ns = (t_fall - t_p1_fall)*1e9
+  if t_fall - t_p1e_fall < strobe_fall_after_p1e_ns*1e-9
+    let strobe_fall_after_p1e_ns = (t_fall - t_p1e_fall)*1e9
+  end
+  if t_p1e_rise - t_rise < p1e_after_strobe_ns*1e-9
+    let p1e_after_strobe_ns = (t_p1e_rise - t_rise)*1e9
   end
   let k = k + 1
 end
@@ -123,6 +130,6 @@ let reset_after_store_ns = (t_reset - t_store)*1e9
 let join_after_reset_ns = (t_join - t_reset)*1e9
 
 print run_held_v idle_current_ua reset_after_store_ns join_after_reset_ns
-print strobe_delay_ns gap_ns strobes_while_run_low strobe_count p2_delay_ns strobe_fall_after_p1_ns supply_current_ua
+print strobe_delay_ns gap_ns strobes_while_run_low strobe_count p2_delay_ns strobe_fall_after_p1e_ns p1e_after_strobe_ns supply_current_ua
 .endc
 .end
