@@ -22,19 +22,18 @@ XM2_cn p2_b p2_int vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6
 XM2_cp p2_b p2_int vdda vdda sg13_hv_pmos w=5u l=0.45u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u $ 150 fF of switch gates and route
 
 * strobe delay after p2e falls
-* One slow stage of two long channels sets the 3 ns, and the clock resets it at the falling
-* edge together with p1e, so no gate of the delay switches after the phases have settled.
-XMd1_na d1_b p2_n d1_mid1 vss sg13_hv_nmos w=0.3u l=5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ two long channels in series, slow fall sets the delay
-XMd1_nb d1_mid1 p2_n d1_mid2 vss sg13_hv_nmos w=0.3u l=5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ two long channels in series, slow fall sets the delay
-XMd1_nc d1_mid2 clk_hv vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ clock gate, small beside the long pair
+* One slow stage of a single long channel sets the 3 ns, and the clock resets it at the falling
+* edge together with p1e, so no gate of the delay switches after the phases have settled. The
+* long NMOS has no stack node, since a series pair left one undriven at the operating point
+* and the operating point at ss, 20 C and 3.3 V then failed.
+XMd1_n d1_b p2_n vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ longest channel of the card, slow fall sets the delay
 XMd1_pa d1_b p2_n vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ fast reset
 XMd1_pb d1_b clk_hv vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ fast reset at the falling clock edge
 XMd2_n p2_done d1_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ squares the slow edge, drives two gates
 XMd2_p p2_done d1_b vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ squares the slow edge, drives two gates
 
 * p1e delay after the strobe, covers the decision and the SR latch
-XMd5_na d5_b p2_done d5_mid vss sg13_hv_nmos w=0.3u l=5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ two long channels in series, slow fall sets the delay
-XMd5_nb d5_mid p2_done vss vss sg13_hv_nmos w=0.3u l=5u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ two long channels in series, slow fall sets the delay
+XMd5_n d5_b p2_done vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ longest channel of the card, slow fall sets the delay
 XMd5_p d5_b p2_done vdda vdda sg13_hv_pmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ fast reset
 XMd6_n p1_go d5_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ squares the slow edge
 XMd6_p p1_go d5_b vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ squares the slow edge
