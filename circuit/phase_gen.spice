@@ -39,8 +39,8 @@ XMd6_n p1_go d5_b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.3p ad=0.3p ps=2.6u
 XMd6_p p1_go d5_b vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ squares the slow edge
 
 * p1e gate, clock high and the delay done
-XM1go_na p1e_n clk_hv p1go_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ series pair, twice the driver NMOS
-XM1go_nb p1go_mid p1_go vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ series pair, twice the driver NMOS
+XM1go_na p1e_n p1_go p1go_mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ series pair, twice the driver NMOS
+XM1go_nb p1go_mid clk_hv vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ series pair, twice the driver NMOS
 XM1go_pa p1e_n clk_hv vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ parallel pull-up, falls p1e at the clock edge
 XM1go_pb p1e_n p1_go vdda vdda sg13_hv_pmos w=2.5u l=0.45u ng=1 as=0.75p ad=0.75p ps=5.6u pd=5.6u $ parallel pull-up
 
