@@ -25,7 +25,6 @@ LOGIC = os.path.join(ROOT, "bench", "conversion_logic.sp")
 COSIM = os.path.join(ROOT, "bench", "gimtherm_cosim.sv")
 POWER_UP = ".param vdd_start=0 ramp_time=2u"
 TRAN = "tran 2n 146u 0 20n"
-CLOCK_PERIOD = 1e-6
 
 # the same with vdda ramped over 100 us: a fault at 65 us, a second start at 68 us, ready near
 # 78 us, then one conversion that ends by about 216 us
@@ -277,24 +276,14 @@ def check_powered_off_start(env):
                 raise BenchError(f"the transient operating point left {vector} at {word} V with vdda at 0 V")
 
 
-def clock_cycles(tran):
-    """Clock cycles within the stop time of a tran line such as 'tran 2n 146u 0 20n'."""
-    words = tran.split()
-    if len(words) < 3 or words[0] != "tran" or not words[2].endswith("u"):
-        raise BenchError(f"cannot read a stop time in microseconds from '{tran}'")
-    return float(words[2][:-1]) * 1e-6 / CLOCK_PERIOD
-
-
-def statistics(log, cycles):
-    """Accepted and rejected time points of the transient from ngspice's rusage, and the accepted
-    points a clock cycle."""
+def statistics(log):
+    """Accepted and rejected time points of the transient from ngspice's rusage."""
     found = {}
     for label, name in (("Accepted timepoints", "accepted_points"), ("Rejected timepoints", "rejected_points")):
         match = re.search(rf"^{label} = ([0-9]+)$", log, re.MULTILINE)
         if match is None:
             raise BenchError(f"the log has no line '{label}'")
         found[name] = int(match.group(1))
-    found["accepted_points_per_cycle"] = found["accepted_points"] / cycles
     return found
 
 
@@ -309,7 +298,7 @@ def main(arguments):
         log = convert(env, RAMP, TRAN_RAMP) if ramp else convert(env)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         results = (ramp_figures if ramp else figures)(env["SIGNOFF_DIR"], env["vddd"])
-        results.update(statistics(log, clock_cycles(TRAN_RAMP if ramp else TRAN)))
+        results.update(statistics(log))
         results["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     except (BenchError, MeasureError, ValueError, OSError) as error:
         print(f"conversion: {error}", file=sys.stderr)

@@ -45,17 +45,9 @@ def test_operating_point_failure_words():
 
 def test_statistics_read_rusage_lines():
     log = "Transient timepoints = 108\nAccepted timepoints = 100\nRejected timepoints = 8\n"
-    assert bench.statistics(log, 4) == {"accepted_points": 100, "rejected_points": 8, "accepted_points_per_cycle": 25}
+    assert bench.statistics(log) == {"accepted_points": 100, "rejected_points": 8}
     with pytest.raises(bench.BenchError):
-        bench.statistics("Transient timepoints = 108\n", 4)
-
-
-def test_clock_cycles_of_the_tran_lines():
-    assert bench.clock_cycles(bench.TRAN) == pytest.approx(146)
-    assert bench.clock_cycles(bench.TRAN_RAMP) == pytest.approx(215)
-    for line in ("tran 2n", "tran 2n 146n 0 20n", "op"):
-        with pytest.raises(bench.BenchError):
-            bench.clock_cycles(line)
+        bench.statistics("Transient timepoints = 108\n")
 
 
 def write_raw(path, names, values, marker="Binary:\n"):
