@@ -651,3 +651,148 @@ converge and is judged as any other. The bench prints how many points needed it
 (op_from_neighbour): 0 at tt, 3 at ss_cold, 4 at ff_hot, 7 at sf and 9 at fs, with op_failures 0 at
 all five. The fragility from zero is open, and a circuit whose every point converges from zero has
 not been found.
+
+The first gate-delay run sequence was inverted
+----------------------------------------------
+
+*Failure.* In the first phase generator with gate delays in place of the RC delay elements, reset
+followed run instead of its complement. Through Wake, store sat low and join high, and the strobe
+bench found no falling edge of reset after run rose.
+
+*Cause.* Each long-channel inverter that replaced an RC delay adds an inversion that the RC did not.
+
+*Fix.* The first delay is driven from run_b_int and the second from reset_b. The strobe bench then
+gave reset 1.2 ns after store and join 1.8 ns after reset at tt.
+
+The gate-delay phase generator misses the points budget
+-------------------------------------------------------
+
+*Failure.* With every RC delay of phase_gen replaced by gate delays, a 16-cycle run at tt (to
+28.1 µs, Wake included) fell from 745 to 501 accepted points a cycle, and one whole conversion at tt
+from 757 to 476 a cycle and 767 CPU s, against 250 a cycle and 600 s.
+
+*Cause.* The time step stays at 10 to 20 ps while any node moves faster than about 10 V/ns, so each
+gate stage in series costs about 8 points whatever its slope. Loading the matrix takes 166 of the
+201 s of a 16-cycle run, about 12 ms a point. The histograms below are points a cycle in 1 ns bins
+from the source clock edge, over the 16 cycles.
+
+.. list-table:: Before, RC delay elements (745 a cycle)
+   :header-rows: 1
+
+   * - Edge and time
+     - Points
+     - Event
+   * - rising, 0 ns
+     - 16.4
+     - the logic's clock pin buffer
+   * - rising, 2 to 4 ns
+     - 86.4
+     - clk, clock shifter, clk_hv, p2e falls
+   * - rising, 7 to 10 ns
+     - 69.2
+     - p2 delay (RC), p2 falls, strobe, comparator, bit, bit_out
+   * - rising, 22 to 24 ns
+     - 52.6
+     - p2 hold-off (RC), p1e rises
+   * - rising, 27 to 28 ns
+     - 40.5
+     - p1 delay (RC), p1 rises, steering gates
+   * - rising, 40 to 43 ns
+     - 22.6
+     - p1 hold-off (RC)
+   * - falling, 0 to 5 ns
+     - 114.6
+     - clock pin, clk, clock shifter, clk_hv, p1e falls
+   * - falling, 9 to 11 ns
+     - 58.7
+     - p1 delay (RC), p1 falls, strobe falls, comparator precharge
+   * - falling, 25 to 30 ns
+     - 88.0
+     - p1 hold-off, p2e rises, p2 delay (RC), p2 rises
+   * - falling, 42 to 45 ns
+     - 22.8
+     - p2 hold-off (RC)
+
+.. list-table:: After, gate delays (501 a cycle)
+   :header-rows: 1
+
+   * - Edge and time
+     - Points
+     - Event
+   * - rising, 0 ns
+     - 16.5
+     - the logic's clock pin buffer
+   * - rising, 2 ns
+     - 19.0
+     - clk from the logic's driver
+   * - rising, 3 to 4 ns
+     - 69.9
+     - clock shifter, clk_hv rises, p2e falls, p2 falls, steering gates
+   * - rising, 5 to 7 ns
+     - 61.3
+     - strobe delay, strobe rises, comparator decides, bit, bit_out
+   * - rising, 8 to 9 ns
+     - 63.2
+     - p1e delay, p1e rises, p1 rises, steering gates
+   * - falling, 0 ns
+     - 13.6
+     - the logic's clock pin buffer
+   * - falling, 2 to 4 ns
+     - 56.1
+     - clk, clock shifter
+   * - falling, 5 to 6 ns
+     - 103.7
+     - clk_hv falls, p1e and p1 fall, strobe falls, delays reset, p2e and p2 rise, comparator precharge
+
+Of the 501, about 80 come from the bench's logic clock path, about 33 from the clock shifter's slow
+set_b rise, and 37 from steps held at the transient's 20 ns step limit.
+
+*Fix.* Partial. p2e is a NOR of clk_hv and the driven p1 line, so it falls straight from the rising
+clock edge, and p2 and p1 follow p2e and p1e through an inverter that senses the driven line. The
+strobe rises about 3 ns after p2e falls and p1e about 2.3 ns after the strobe, each delay one
+0.3/10 µm NMOS and an inverter, both reset by the falling clock. The strobe falls with p1e. The
+steering gates of integrator1 take p1e and p2e, so they switch with the late-phase drivers instead
+of after them. Widening the p2e pull-up changed nothing (496 a cycle). Variants, 16-cycle runs at
+tt with the clock shifted by 0, 0.25 and 0.5 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Points a cycle
+     - CPU s at the three shifts
+     - Finished
+   * - RC delay elements
+     - 745
+     - 343 at shift 0
+     - shift 0
+   * - gate delays of two stages
+     - 566
+     - 231, 243
+     - shifts 0 and 0.25 (run sequence inverted, the entry above)
+   * - NOR for p2e, one slow stage a delay, steering on the early phases
+     - 498
+     - 214, 202
+     - shifts 0 and 0.25
+   * - delays reset by the clock, strobe falling with p1e
+     - 496
+     - 201, 179, 183
+     - all three
+   * - one 10 µm NMOS a delay (kept)
+     - 501
+     - 148, 158, 170
+     - all three
+
+The operating point at ss_cold depended on the order of series devices
+----------------------------------------------------------------------
+
+*Failure.* With two long NMOS in series a delay, op_failures was 1 at ss_cold (20 °C and 3.3 V, the
+self-heating limiter's NaN, then a singular emitter node of an extracted npn13G2). With one 10 µm
+NMOS a delay it failed at -20 °C and 3.0 V instead. The RC phase generator converged at both points.
+
+*Cause.* Not found. Logically equal circuits converge or fail at different points, as in the entry
+on the operating point from zero above.
+
+*Fix.* One NMOS a delay, and the p1e gate with its clock device next to vss. op_failures is then 0 at
+tt, ss_cold and ff_hot. Swapping the strobe gate's stack instead also converged at both points, so
+this fix rests on Newton's path and not on a found cause.
