@@ -19,7 +19,7 @@ enable-gated NMOS in series switches it. The detector's clear transistor holds s
 disabled.
 
 ready rose at vdda of about 1.0 V
---------------------------------
+---------------------------------
 
 *Failure.* On the vdda ramp of the startup bench, ready rose while vdda was near 1.0 V, far below the
 point where the cascoded mirror and the front end have their headroom, so ready announced a core that
