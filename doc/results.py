@@ -24,6 +24,7 @@ SOURCE = {
     "errcharge": "schematic",
     "errcharge_strobing": "schematic",
     "strobe": "schematic",
+    "latch_clear": "schematic",
     "model": "model, from block runs with the core extracted",
     "model_mismatch": "model, from mismatch runs of the front end",
     "noise": "estimate from .noise, core extracted",

@@ -41,8 +41,10 @@ One block a file in circuit/: ptat_core, bjt_frontend, ota, integrator1, integra
 phase_gen, ls_clock, ls_up, ls_down, and the parents modulator and gimtherm_analog. Q1 is four npn13G2 units,
 Q2 forty and Q3 four, each a separate instance, so the kit's 10 % area spread of one unit averages
 out. R1 is 4 rppd units (about 10.6 kΩ) and RX 12.25 units (about 32.5 kΩ), which puts the crossing
-of VX and VBE at 140.3 °C at tt. phase_gen makes every phase in a few gate stages with RC delay
-elements of rppd and cap_cmim, and one run sequence (store, reset, join) serves both integrators.
+of VX and VBE at 140.3 °C at tt. phase_gen makes every phase in a few gate stages, its delays each one
+long-channel NMOS and an inverter reset by the clock, and one run sequence (store, reset, join)
+serves both integrators. The clock reaches phase_gen through its own plain shifter (ls_clock),
+while enable and run pass a shifter (ls_up) whose outputs stay low without vddd.
 
 Results
 -------
@@ -157,10 +159,13 @@ The conversion bench, ``bench/conversion.py``, first solves the circuit's own op
 enable high and run low (under mismatch from a nodeset of every node of the same corner without
 mismatch), which gives the ratio VX/(VX+VBE) that the density is held to. It then runs one transient
 of ``bench/conversion_logic.sp``: vdda powers up over 2 µs while the logic sleeps, start wakes the
-circuit, the sequencer counts Wake from ready, converts for 128 cycles and reports D. It prints
-integrator2's stored offset residue and the accepted and rejected time points too.
-``python3 bench/conversion.py ramp`` (the ramp bench) does the same with vdda ramped over 100 µs
-and start high from t = 0.
+circuit, the sequencer clocks the analog side once ready is read and counts Wake from then,
+converts for 128 cycles and reports D. The transient runs on KLU, because Sparse 1.3 factors the
+matrix about 38 times slower at -20 °C, and the operating points stay on Sparse. It prints
+integrator2's stored offset residue, the accepted and rejected time points, the accepted points a
+convert cycle and its CPU time too. ``python3 bench/conversion.py ramp`` (the ramp bench) does the
+same with vdda ramped over 100 µs and start high from t = 0, and the host asks again after the
+sequencer's ready time-out.
 
 Layout of the project
 ---------------------
