@@ -3,7 +3,7 @@
 import os
 import sys
 
-from measure.waveform import MeasureError, crossings, read_table, value_at
+from measure.waveform import MeasureError, crossings, post_script, read_table, value_at
 
 # look this far before an edge for the level that the edge finds
 BEFORE = 1e-9
@@ -65,16 +65,7 @@ def figures(record):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        print(f"latch_clear: reading {folder}", file=sys.stderr)
-        results = figures(read_table(os.path.join(folder, "latch_clear.dat")))
-    except MeasureError as error:
-        print(f"latch_clear: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_script("latch_clear", lambda folder: figures(read_table(os.path.join(folder, "latch_clear.dat"))))
 
 
 if __name__ == "__main__":

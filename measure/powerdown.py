@@ -3,7 +3,7 @@
 import os
 import sys
 
-from measure.waveform import MeasureError, average, read_table
+from measure.waveform import MeasureError, average, post_script, read_table
 
 # windows of the deck's timeline, in seconds
 WINDOWS = {
@@ -54,16 +54,7 @@ def figures(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        print(f"powerdown: reading {folder}", file=sys.stderr)
-        results = figures(folder)
-    except MeasureError as error:
-        print(f"powerdown: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_script("powerdown", figures)
 
 
 if __name__ == "__main__":

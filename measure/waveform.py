@@ -1,6 +1,8 @@
 # Waveform tables and edges
 
 import math
+import os
+import sys
 
 
 class MeasureError(Exception):
@@ -89,3 +91,17 @@ def _check_pair(time, values):
         raise MeasureError("a waveform needs at least two points and one value for each time")
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError("time runs backwards in the record")
+
+
+def post_script(name, figures):
+    """Print the figures that figures(folder) finds in $SIGNOFF_DIR, one a line; 1 if it cannot."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        print(f"{name}: reading {folder}", file=sys.stderr)
+        results = figures(folder)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in results.items():
+        print(f"{key} = {value:.6g}")
+    return 0
