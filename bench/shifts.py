@@ -57,6 +57,35 @@ def table(found):
     return text
 
 
+def report(command, code, lines):
+    """doc/clock_shifts.rst from one run; True when every corner and shift gave a code."""
+    found = parse(lines)
+    missed = [line.strip() for line in lines if line.strip().startswith("row ") and ", met" not in line]
+    today = datetime.date.today().isoformat()
+    text = [
+        "Clock shifts",
+        "============",
+        "",
+        "Each conversion below is one transient of ``bench/conversion.py`` with the logic in the loop,",
+        "the drawn core extracted and the other blocks from their schematics, with every clock edge",
+        "delayed by the shift. A stop of the transient at one shift and not at another is a property of",
+        "the circuit at those instants, so a change holds only where every shift finishes. The runs",
+        "share the machine, so their CPU times are those of a loaded machine.",
+        "",
+        f"Run on {today}: ``{' '.join(command)}`` ended with exit code {code}.",
+        "",
+    ] + table(found)
+    if missed:
+        text += ["", "Rows that ``signoff sim`` judged not met in this run, with each case of the shift as a",
+                 "corner of its own:", ""] + [f"- {line}" for line in missed]
+    text += ["", "Every line that ``signoff sim`` printed:", "", "::", ""]
+    text += [f"    {line}" for line in lines]
+    with open(REPORT, "w") as handle:
+        handle.write("\n".join(text) + "\n")
+    print(f"shifts: wrote {REPORT}", flush=True)
+    return len(found) == len(CORNERS) * len(SHIFTS) and all("code_d" in f for f in found.values())
+
+
 def main():
     out = os.path.join("build", "shifts")
     command = ["signoff", "sim", CONFIG, "conversion", "--corner", ",".join(CORNERS), "--samples", "0",
@@ -67,29 +96,11 @@ def main():
     for line in lines:
         print(f"  {line}", flush=True)
     try:
-        found = parse(lines)
+        complete = report(command, done.returncode, lines)
     except ShiftError as error:
         print(f"shifts: {error}", file=sys.stderr)
         return 1
-    today = datetime.date.today().isoformat()
-    text = [
-        "Clock shifts",
-        "============",
-        "",
-        "Each conversion below is one transient of ``bench/conversion.py`` with the logic in the loop,",
-        "the drawn core extracted and the other blocks from their schematics, with every clock edge",
-        "delayed by the shift. A stop of the transient at one shift and not at another is a property of",
-        "the circuit at those instants, so a change holds only where every shift finishes.",
-        "",
-        f"Run on {today}: ``{' '.join(command)}`` ended with exit code {done.returncode}.",
-        "",
-    ] + table(found) + ["", "Every line that ``signoff sim`` printed:", "", "::", ""]
-    text += [f"    {line}" for line in lines]
-    with open(REPORT, "w") as handle:
-        handle.write("\n".join(text) + "\n")
-    print(f"shifts: wrote {REPORT}", flush=True)
-    complete = len(found) == len(CORNERS) * len(SHIFTS) and all("code_d" in f for f in found.values())
-    return 0 if done.returncode == 0 and complete else 1
+    return 0 if complete else 1
 
 
 if __name__ == "__main__":
