@@ -23,6 +23,10 @@ a missed row says so in its own line.
      - sf MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C
    * - fs_cold_low
      - fs MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C
+   * - sf
+     - sf MOS, typical passives, 3.3 V, vddd 1.2 V, 27 °C, and the bench's grid of -20 to 140 °C and 3.0 to 3.6 V
+   * - fs
+     - fs MOS, typical passives, 3.3 V, vddd 1.2 V, 27 °C, and the bench's grid of -20 to 140 °C and 3.0 to 3.6 V
 
 core, front end, OTA and phase generator
 ----------------------------------------
@@ -89,3 +93,15 @@ Run on 2026-12-25: ``signoff sim bench/crossings.toml comparator strobe --corner
     row strobe_delay, met on the schematic: 4.577 ns (at least 2) at sf_cold_low; 2 values from 4.577 to 4.894
     row strobe_while_run_low, met on the schematic: 0 (at most 0) at sf_cold_low; 2 values from 0 to 0
     Not a sign-off. Schematic of comparator, ls_up, phase_gen; runs in build/crossings/2/spec
+
+operating point of the conversion circuit
+-----------------------------------------
+
+Run on 2026-12-26: ``signoff sim bench/crossings.toml operating_point --corner sf,fs --samples 0 -j 2 --out build/crossings/3`` ended with exit code 1.
+
+::
+
+    operating_point sf: op_failures=0, op_from_neighbour=1, vx_v=0.37332, vbe_v=0.67507, ratio=0.35609
+    operating_point fs: the command of bench operating_point had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/3/spec/operating_point/fs/command.log
+    row op_failures, not measured: 1 of 2 runs gave no value: at fs, the command of bench operating_point had not finished after 30 minutes (patience = 3 triples every time-out); see build/crossings/3/spec/operating_point/fs/command.log
+    Not a sign-off. Schematic of ota, comparator, phase_gen, ls_clock, ls_up and 1 more; runs in build/crossings/3/spec
