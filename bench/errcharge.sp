@@ -65,6 +65,8 @@ Cw_p2_b p2_b 0 20f
 Cw_p2e p2e 0 20f
 Cw_p2e_b p2e_b 0 20f
 
+* step capped at 20 ns, as in the conversion, instead of the 1 ns print step; the error
+* charge at tt moved by 0.0012 fC (0.0313 to 0.0301 fC)
 .control
 save v(v1) v(v2) v(p1e) v(p2e)
 
@@ -74,7 +76,7 @@ foreach b 0 1
   alterparam bitset = $b
   reset
   echo "bit $b: transient to 23.6 us"
-  tran 1n 23.6u
+  tran 1n 23.6u 0 20n
   let start = 0
   let stop = 0
   meas tran start find v(v1) at=3495n

@@ -69,9 +69,11 @@ XLreset_b vdda reset_b vdda vdda sg13_hv_pmos w=3u l=1u ng=1 as=0.9p ad=0.9p ps=
 XLjoin 0 join 0 0 sg13_hv_nmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XLjoin_b vdda join_b vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
+* step capped at 20 ns, as in the conversion; without the cap ngspice held every step at the
+* 0.1 ns print step, 125,000 points for a count of bits
 .control
 save v(vdda) v(vddd) v(clk) v(run) v(strobe) v(bit) v(bit_out)
-tran 0.1n 12500n
+tran 0.1n 12500n 0 20n
 echo "progress: transient done, writing latch_clear.dat"
 set wr_singlescale
 set wr_vecnames

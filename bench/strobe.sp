@@ -38,9 +38,11 @@ XLjoin_b vdda join_b vdda vdda sg13_hv_pmos w=4u l=1u ng=1 as=1.2p ad=1.2p ps=8.
 * strobe load until the comparator is placed here, about 50 fF
 XLstrobe_n 0 strobe 0 0 sg13_hv_nmos w=6.5u l=2u ng=1 as=1.95p ad=1.95p ps=13.6u pd=13.6u
 
+* step capped at 20 ns, as in the conversion, instead of the 0.1 ns print step; strobe_delay
+* at tt read 2.973 ns either way
 .control
 save v(vdda) v(clk_hv) v(run_hv) v(p1) v(p1e) v(p2) v(p2e) v(strobe) v(store) v(reset) v(join) v(xgen.run_held) i(Vdda)
-tran 0.1n 7000n
+tran 0.1n 7000n 0 20n
 
 * find the mid-rail threshold
 meas tran supply find v(vdda) at=10n > /dev/null
