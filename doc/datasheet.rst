@@ -161,7 +161,8 @@ One sample takes 135 µs at 1 MHz.
      - enable and run low, clk_analog stopped, vdda current under 100 nA
    * - Wake
      - 6, counted once ready is high
-     - enable high, run low, the integrators at vcm and the bit held at 0
+     - enable high, run low, the integrators at vcm and the bit held at 0; clk_analog runs once
+       ready has been read
    * - Convert
      - 128
      - run high from a rising edge of clk, one bit a cycle into the two counters
@@ -171,14 +172,17 @@ One sample takes 135 µs at 1 MHz.
 
 A cycle starts at the rising edge of clk with the sample phase p1 and ends with the integrate
 phase p2 (clk low). At the end of a cycle p2e falls, p2 falls, the strobe rises, the SR latch
-settles, and p1e and p1 rise, all within a non-overlap gap of about 15 ns. The bit held during
+settles, and p1e and p1 rise, all within about 9 ns of the clock edge (strobe about 3 ns after
+p2e falls, p1e about 2.3 ns after the strobe, strobe bench at tt). The bit held during
 cycle n steers integrator1 in cycle n, and in cycle 1 it is the 0 that run held. The decimator
 samples the bit at the falling edge of clk in each of the 128 convert cycles and does not count
 the decision made at the end of cycle 128.
 
-ready rises from the start-up detector of the PTAT core. The sequencer passes it through two
-synchroniser registers and counts Wake only from then, so run rises on the eighth rising clock edge
-after ready. If ready has not risen within 64 cycles of enable, the sequencer raises fault, gives no
+ready rises from the start-up detector of the PTAT core once the loop conducts and vdda gives the
+mirror and the front end their headroom (on a 100 µs ramp at 2.58 V at tt, 2.76 V at ss_cold and
+2.29 V at ff_hot, startup bench, extracted core). The sequencer passes it through two synchroniser
+registers, starts clk_analog and counts Wake only from then, so run rises on the eighth rising clock
+edge after ready. If ready has not risen within 64 cycles of enable, the sequencer raises fault, gives no
 done and returns to Sleep, so a missing or ramping vdda never yields a code.
 
 vddd must be up before enable rises. With vddd absent the enable and run shifters (ls_up) hold

@@ -796,3 +796,28 @@ on the operating point from zero above.
 *Fix.* One NMOS a delay, and the p1e gate with its clock device next to vss. op_failures is then 0 at
 tt, ss_cold and ff_hot. Swapping the strobe gate's stack instead also converged at both points, so
 this fix rests on Newton's path and not on a found cause.
+
+The planted mirror fault no longer applied to the drawn core
+------------------------------------------------------------
+
+*Failure.* The first clean-clone CI run after the headroom detector ended SIGNOFF FAIL: the patch of
+the planted fault mirror_half_on_vx failed on layout/ptat_core.py.
+
+*Cause.* The detector split the mirror copy unit into sense and copy halves, so the row of mirror
+halves that the patch changes reads differently.
+
+*Fix.* The patch makes the same slip against the new row (the first ibias_ota1 half on vx, in the
+schematic and the layout alike).
+
+Short decks held every step at their print step
+-----------------------------------------------
+
+*Failure.* In the same CI run the latch_clear, strobe, errcharge and errcharge_strobing decks took
+about 52 CPU minutes over the three corners, a fifth of the whole run, and CI took 248 CPU minutes.
+
+*Cause.* Their tran lines gave no step limit, so ngspice took the print step (0.1 or 1 ns) as the
+largest step and held every quiet stretch at it (125,000 points for the 12.5 µs of latch_clear).
+
+*Fix.* Each deck caps the step at 20 ns, as the conversion does. At tt latch_clear and strobe gave
+the same figures (strobe_delay 2.973 ns), and the error charge moved by 0.0012 fC (errcharge, 0.0313
+to 0.0301 fC) and 0.0014 fC (errcharge_strobing, 0.0348 to 0.0334 fC).
