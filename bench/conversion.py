@@ -27,9 +27,9 @@ POWER_UP = ".param vdd_start=0 ramp_time=2u"
 TRAN = "tran 2n 146u 0 20n"
 
 # the same with vdda ramped over 100 us: a fault at 65 us, a second start at 68 us, ready near
-# 78 us, then one conversion that ends by about 216 us
+# 78 us, then one conversion whose result comes at about 214 us
 RAMP = os.path.join(ROOT, "bench", "conversion_ramp.sp")
-TRAN_RAMP = "tran 2n 230u 0 20n"
+TRAN_RAMP = "tran 2n 222u 0 20n"
 
 # KLU in the conversion transient alone. Sparse 1.3 spends most of a conversion at -20 C factoring
 # the matrix (1,355 of 1,651 CPU s in the first 24 us at ss_cold, 36 of 214 at tt, with the same

@@ -57,6 +57,16 @@ def table(found):
     return text
 
 
+def revision():
+    """The commit the run was made on, and whether the tree held changes beside it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        return "a tree outside git"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty else "")
+
+
 def report(command, code, lines):
     """doc/clock_shifts.rst from one run; True when every corner and shift gave a code."""
     found = parse(lines)
@@ -72,7 +82,7 @@ def report(command, code, lines):
         "the circuit at those instants, so a change holds only where every shift finishes. The runs",
         "share the machine, so their CPU times are those of a loaded machine.",
         "",
-        f"Run on {today}: ``{' '.join(command)}`` ended with exit code {code}.",
+        f"Run on {today} on {revision()}: ``{' '.join(command)}`` ended with exit code {code}.",
         "",
     ] + table(found)
     if missed:

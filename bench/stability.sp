@@ -45,11 +45,12 @@ R6 srunb run_b 1k
 R7 sbit bit 1k
 R8 sbitb bit_b 1k
 * run sequence held static: store and reset follow run_b, join follows run
-Xi1 vdda vss vcm vx vbe p1 p1_b p1 p1_b p2 p2_b p2 p2_b bit bit_b run_b run run_b run run run_b ib1 v1 drive sum1 inn1 integrator1_core
+Xi1 vdda vss vcm vx vbe p1 p1_b p1 p1_b p2 p2_b p2 p2_b bit bit_b run_b run run_b run run run_b ib1 v1 drive sum1 inn1 vcmh1 integrator1_core
 Vi drive v1 dc 0 ac {vac}
 Ii vss drive dc 0 ac {iac}
 Ls1 sum1 vcm 1e12
 Ln1 inn1 v1 1e12
+Lh1 vcmh1 vcm 1e12
 Xi2 vdda vss vcm v1 p1 p1_b p1 p1_b p2 p2_b p2 p2_b run_b run run_b run run run_b ib2 v2 v2 sum2 inn2 integrator2_core
 Ls2 sum2 vcm 1e12
 Ln2 inn2 v2 1e12

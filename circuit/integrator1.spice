@@ -1,14 +1,28 @@
 * integrator1
 .subckt integrator1 vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b store store_b reset reset_b join join_b ibias out
-Xcore vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b store store_b reset reset_b join join_b ibias out out sum inn integrator1_core
+Xcore vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b store store_b reset reset_b join join_b ibias out out sum inn vcmh integrator1_core
 .ends integrator1
 
-* The ota output (drive), summing node and inverting input are ports of the core so
+* The ota output (drive), summing node, inverting input and held vcm are ports of the core so
 * that the stability testbench can open the loop and bias the floating nodes.
-.subckt integrator1_core vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b store store_b reset reset_b join join_b ibias out drive sum inn
+.subckt integrator1_core vdda vss vcm vx vbe p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b bit bit_b store store_b reset reset_b join join_b ibias out drive sum inn vcmh
 
-* amplifier
-Xota vdda vss vcm inn drive ibias ota
+* amplifier, referred to the held vcm
+Xota vdda vss vcmh inn drive ibias ota
+
+* vcm held through each integrate phase
+* The bottom plate of Cs1 samples against vcm at the end of p1e and gives up its charge against the
+* summing node at the end of p2e. A vcm that moves between the two instants puts Cs1 times the step
+* into integrator1 with the same sign for either bit: 4.1 mV of v1 a cycle while vdda ramps at
+* 33 V/ms. vcmh follows vcm through p1e and holds the value of the end of p1e through p2e, and the
+* ota and the summing-node reset take vcmh, so both instants see one reference voltage. While run
+* is low the reset switch drives vcmh too, so the node is never left to leakage.
+XSHN vcmh p1e vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ as the bottom-plate switch, settles 2 pF within p1e
+XDHN vcmh p1e_b vcmh vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ half-size dummy, takes back the channel charge left on vcmh
+XSRN vcmh reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ drives vcmh while run is low
+XCHA vcmh vss cap_cmim w=25.75u l=25.75u
+XCHB vcmh vss cap_cmim w=25.75u l=25.75u
+* 2 pF: the half-channel that the dummy leaves makes well under 0.1 mV on it
 
 * capacitors, plus pin towards the summing node
 XCS1 bot top cap_cmim w=25.75u l=25.75u
@@ -77,8 +91,10 @@ XDZN inn store_b inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1
 * takes more than half of its channel charge. Any charge left on inn shifts the summing
 * node from vcm, and the bottom plate then carries that shift into the integrator every cycle.
 
-* summing node and feedback plate to vcm while run is low
-XSSN sum reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
+* summing node to the held vcm and feedback plate to vcm while run is low
+* The summing node resets to vcmh, the voltage the ota holds it at, so the stored offset
+* carries no difference between vcm and vcmh.
+XSSN sum reset vcmh vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XDSN sum reset_b sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XSFN fb reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XSFP fb reset_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
@@ -95,4 +111,5 @@ Cw_sum sum vss 3f
 Cw_fb fb vss 3f
 Cw_out out vss 10f
 Cw_vcm vcm vss 10f
+Cw_vcmh vcmh vss 5f
 .ends integrator1_core
