@@ -24,12 +24,16 @@ SOURCES = os.path.join(ROOT, "bench", "conversion.sp")
 LOGIC = os.path.join(ROOT, "bench", "conversion_logic.sp")
 COSIM = os.path.join(ROOT, "bench", "gimtherm_cosim.sv")
 POWER_UP = ".param vdd_start=0 ramp_time=2u"
-TRAN = "tran 2n 146u 0 20n"
+# The step limit of 50 ns spans a tenth of a half cycle. Against 20 ns, a 16-cycle run at tt gave
+# every bit the same and v1 within 53 uV at the end of each cycle, a difference that did not grow
+# from cycle to cycle, and whole conversions at tt gave the same D at clock shifts of 0 and 0.25 ns,
+# with 20 fewer accepted points a cycle.
+TRAN = "tran 2n 146u 0 50n"
 
 # the same with vdda ramped over 100 us: a fault at 65 us, a second start at 68 us, ready near
 # 78 us, then one conversion whose result comes at about 214 us
 RAMP = os.path.join(ROOT, "bench", "conversion_ramp.sp")
-TRAN_RAMP = "tran 2n 222u 0 20n"
+TRAN_RAMP = "tran 2n 222u 0 50n"
 
 # KLU in the conversion transient alone. Sparse 1.3 spends most of a conversion at -20 C factoring
 # the matrix (1,355 of 1,651 CPU s in the first 24 us at ss_cold, 36 of 214 at tt, with the same

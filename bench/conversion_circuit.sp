@@ -5,15 +5,10 @@
 .include circuit/gimtherm_analog.spice
 
 * reltol 1e-3: the loop states agreed with a 1e-4 run to 0.1 mV over a cycle at a third of the CPU
-* time, on the earlier phase generator. On the present circuit, gear at 1e-4 stopped on ls_clock's
-* in_b or set_b in three of four 16-cycle runs (doc/design_log.rst).
-* trap: the trapezoidal rule's truncation error is a quarter of gear-2's at the same step, so the
-* quiet stretches of a cycle take longer steps. In 16-cycle runs from the same operating point at
-* tt, ss_cold and ff_hot, every bit was the same as with gear, and v1 at the end of each cycle
-* differed by at most 0.23 mV after 16 cycles, a drift of 15 uV or 0.03 fC on Cf1 a cycle, under a
-* third of the 0.1 fC error-charge limit and 3e-5 of the 0.52 V that a cycle moves v1 by. The
-* runs took 27 % fewer accepted points.
-.option method=trap reltol=1e-3
+* time, on the earlier phase generator. On the present circuit gear at 1e-4 stopped on ls_clock's
+* in_b or set_b in two of four 16-cycle runs, and trapezoidal integration stopped on an npn13G2 of
+* the core or the front end in whole conversions (doc/design_log.rst).
+.option method=gear reltol=1e-3
 * nodedamping: an operating-point Newton update that moves a node by more than 10 V is scaled
 * down. Every node lies between 0 and 3.6 V and PSP103 as OSDI limits no voltage, so such a step
 * never leads towards the solution. Without it, gmin stepping ended with every node at NaN at

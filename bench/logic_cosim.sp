@@ -1,9 +1,9 @@
 * sequencer and decimator joined to the analog macro
 
-* 1 MHz clock into the logic's clock pin, 1 ns edges through 1 kohm
+* 1 MHz clock into the logic's clock pin, 1 ns edges through 1 kohm, loaded by a pin's 3 fF
 Vclk clk_source 0 dc 0 pulse(0 {vddd} {clk_delay} 1n 1n 499n 1u)
-Rclk clk_source clk_pin 1k
-Xclk_pin clk_logic clk_pin vddd 0 sg13g2_buf_1
+Rclk clk_source clk_logic 1k
+Cclk_pin clk_logic 0 3f
 
 * reset released at 0.3 us, continuous mode off
 Vrst rst_source 0 dc 0 pwl(0 0 0.3u 0 0.301u {vddd})

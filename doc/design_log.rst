@@ -577,8 +577,39 @@ of those cycles, and the bottom plate of Cs1 carries that step into integrator1.
 the deck with vcm ramped to 1.65 V by 80 µs and then held gave D = 2926 (-0.468 %), so the moving vcm
 accounts for about +34 codes and the rest of the ramp for about -14.
 
-*Fix.* None. The code is taken on a supply that is still ramping, and ramp_first_code stays in
-signoff/pending.
+*Fix.* None at first; the entry below gives the fix. The held-vcm run above was misleading: it
+held vcm at 1.65 V while vdda was still below 3.3 V, and it is not used as evidence.
+
+The moving vcm enters integrator1 once a cycle
+----------------------------------------------
+
+*Failure.* The second look at the ramp run of b7b0da0 (``ramp`` bench, tt, D = 2959, 0.655 %) read
+v1 - vcm at the end of each integrate phase. In the 14 cycles while vcm still rose, v1 moved by
++0.1911 V for a 0 and -0.3333 V for a 1; after the ramp by +0.1870 V and -0.3371 V, which are
+a1 VX and a1 VBE of the operating point (0.5 x 0.3733 V and 0.5 x 0.6751 V). Both steps were 4.1 mV
+high, with the same sign for either bit.
+
+*Cause.* The bottom plate of Cs1 takes its charge against vcm at the end of p1e and gives it up
+against the summing node, which the ota holds at vcm, at the end of p2e, about half a cycle later.
+vcm rose at 16.5 mV/µs, so Cs1 carried 8.25 mV x 1 pF into Cf1 each cycle, a1 x 8.25 mV = 4.1 mV of
+v1, an input error of 0.78 % of a1 (VX + VBE) in those cycles. The counter cascade weighs the first
+14 cycles by 1,701 of its 8,256, so this alone gives about +13 codes.
+
+*Fix.* integrator1 holds vcm: a switch on p1e (and one on reset, while run is low) charges 2 pF
+(vcmh), and the ota's non-inverting input and the summing-node reset take vcmh, so the sample and
+the transfer see one voltage. A half-size dummy on p1e_b takes back the switch's channel charge on
+vcmh. Runs on the change (commit dff12e7 with gear integration, ``signoff sim`` at tt):
+
+- ramp: D = 2945, 0.179 % (ramp_first_code met), ramp_done_before_ready 0; the steps of v1 in the
+  ramp cycles were +0.1870 to +0.1875 V and -0.3371 to -0.3373 V.
+- errcharge: -0.0216 fC at tt, +0.0143 fC at ss_cold, -0.0337 fC at ff_hot (before: +0.0298,
+  +0.028 and +0.0301 fC), against +-0.1 fC.
+- stability at tt: phase margins 74.4° and 74.6°, as before.
+- a 16-cycle run at tt: the same bits, and v1 24 µV a cycle lower at the end of each cycle, 0.05 fC
+  on Cf1.
+
+The row is met with 0.021 % to spare, and the counter cascade's quantization alone moves a code by
+one or two counts (0.03 to 0.07 %), so the figure of a later run can land either side of the limit.
 
 The schematic core took no npn13G2 self-heating
 -----------------------------------------------
