@@ -6,6 +6,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from bench.revision import revision  # noqa: E402
+
 CONFIG = "bench/crossings.toml"
 REPORT = os.path.join(ROOT, "doc", "crossings.rst")
 
@@ -39,7 +43,7 @@ def run(title, benches, corners, index):
     lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
     for line in lines:
         print(f"  {line}", flush=True)
-    today = datetime.date.today().isoformat()
+    today = f"{datetime.date.today().isoformat()} on {revision()}"
     with open(os.path.join(ROOT, out + ".summary"), "w") as handle:
         handle.write("\n".join([today, str(done.returncode), " ".join(command)] + lines) + "\n")
     return command, done.returncode, lines

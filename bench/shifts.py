@@ -7,6 +7,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from bench.revision import revision  # noqa: E402
+
 CONFIG = "bench/shifts.toml"
 REPORT = os.path.join(ROOT, "doc", "clock_shifts.rst")
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -55,16 +59,6 @@ def table(found):
                 continue
             text += [f"     - {figures[name]:.6g}" if name in figures else "     - not printed" for name, _ in COLUMNS]
     return text
-
-
-def revision():
-    """The commit the run was made on, and whether the tree held changes beside it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "a tree outside git"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if dirty else "")
 
 
 def report(command, code, lines):

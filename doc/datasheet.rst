@@ -178,6 +178,11 @@ cycle n steers integrator1 in cycle n, and in cycle 1 it is the 0 that run held.
 samples the bit at the falling edge of clk in each of the 128 convert cycles and does not count
 the decision made at the end of cycle 128.
 
+vcm is taken from the chip at vdda/2. integrator1 samples it onto 2 pF during p1e and holds it
+through p2e, and its ota and summing-node reset refer to that held value, so the bottom plate of
+Cs1 gives up its charge against the voltage it was charged against. A vcm that moves within a
+cycle, as it does while vdda ramps, then adds no charge to integrator1 (ramp bench).
+
 ready rises from the start-up detector of the PTAT core once the loop conducts and vdda gives the
 mirror and the front end their headroom (on a 100 µs ramp at 2.58 V at tt, 2.76 V at ss_cold and
 2.29 V at ff_hot, startup bench, extracted core). The sequencer passes it through two synchroniser

@@ -852,3 +852,71 @@ largest step and held every quiet stretch at it (125,000 points for the 12.5 µs
 *Fix.* Each deck caps the step at 20 ns, as the conversion does. At tt latch_clear and strobe gave
 the same figures (strobe_delay 2.973 ns), and the error charge moved by 0.0012 fC (errcharge, 0.0313
 to 0.0301 fC) and 0.0014 fC (errcharge_strobing, 0.0348 to 0.0334 fC).
+
+Trapezoidal integration stops on an npn13G2 in whole conversions
+----------------------------------------------------------------
+
+*Failure.* To cut the CPU time of a conversion, the conversion transient was run with trapezoidal
+integration (``method=trap``). In 16-cycle runs at tt, ss_cold and ff_hot and clock shifts of 0,
+0.25 and 0.5 ns it gave the same bits as gear with 27 % fewer accepted points (8,570 against 11,674
+a run at tt) and about 16 % less CPU time. In whole conversions (``make shifts`` on commit dff12e7)
+the runs at tt with the clock shifted by 0.25 and 0.5 ns stopped with "timestep too small" at
+42.006 µs and 118.006 µs, naming npn13G2 x39 of the front end. Damped trapezoidal integration
+(``xmu=0.4``) stopped at 73.006 µs and 131.006 µs at tt (x39 again) and at 74.0066 µs at ss_cold
+(x54 of the core), and finished ff_hot (D = 4146); with ``xmu=0.3`` both tt runs finished (D = 2938)
+at 370 points a cycle.
+
+*Cause.* Not found. Every stop falls 6 ns after a rising clock edge, where the strobe rises and the
+comparator decides, and names an extracted npn13G2, which carries the kit's self-heating network.
+
+*Fix.* The conversion transient stays on gear, which finished every whole conversion so far. A
+16-cycle run finishing is no evidence for an integration method here; only whole conversions at
+every shift are.
+
+Gear at reltol 1e-4 stops on the clock shifter
+----------------------------------------------
+
+*Failure.* A 16-cycle run with gear at reltol 1e-4 was made as the reference for the trapezoidal
+runs. At tt it stopped at 14.0027 µs on ls_clock's in_b, and at ff_hot at 7.5026 µs on its set_b;
+the runs at tt with the held vcm and at ss_cold finished. With a 50 ns step limit it stopped at
+19.0027 µs on in_b, and so did trapezoidal integration at 1e-4.
+
+*Cause.* Not found. The stops fall 2.5 to 2.7 ns after the rising edge of the source clock, where the
+logic's clock driver has switched and ls_clock's input inverter, an sg13_hv pair on the 1.2 V vddd,
+follows. At reltol 1e-3 no conversion has stopped there.
+
+*Fix.* None; the conversion stays at reltol 1e-3 (the comment in bench/conversion_circuit.sp says
+why). The clock shifter's input stage is the place to look next.
+
+The conversion still misses the points budget
+---------------------------------------------
+
+*Failure.* CI on a clean clone of b7b0da0 took 212 CPU minutes against 200, 168 of them in the
+twelve transistor-level conversions (conversion, model and ramp benches), at 503 accepted points a
+cycle at tt.
+
+*Cause.* The histogram of that tt run (points a cycle in 1 ns bins from each source clock edge,
+cycles 20 to 130) showed 15.7 and 14.0 points in the first bin after each edge, where the stdcell
+buffer in front of the logic's clock pin switched, and 54 points a cycle outside the first 40 ns
+after the edges, most of them steps held at the 20 ns step limit through the quiet half cycles.
+
+*Fix.* The bench drives the logic's clock input through its 1 kΩ source resistance with 3 fF of pin
+load, without the bench's own buffer (the clock that the analog side sees still comes from the
+logic's output driver), and the conversion transient's step limit is 50 ns. Whole conversions at tt
+(gear, clock shifts 0 and 0.25 ns) then gave D = 2938 as before at 457.5 points a cycle, and 296,797
+Newton iterations against 333,384:
+
+.. list-table:: Points a cycle at tt after the change, 1 ns bins with one point or more
+   :header-rows: 1
+
+   * - Edge
+     - Bins from the edge (ns: points)
+   * - rising
+     - 0: 4.0, 1: 5.9, 2: 17.7, 3: 43.8, 4: 30.7, 5: 8.0, 6: 35.9, 7: 16.9, 8: 34.9, 9: 28.7,
+       10: 1.9, 11: 1.4, 12: 1.0
+   * - falling
+     - 0: 4.0, 1: 5.8, 2: 19.0, 3: 24.0, 4: 8.0, 5: 44.0, 6: 58.9, 7: 6.1, 8: 1.7, 9: 1.5, 10: 1.2
+
+33.9 points a cycle fall outside the first 40 ns after the edges. The budget of 250 points a cycle
+is still missed: about 400 of the 457 fall in the 10 ns after each edge, where the logic's clock
+driver, the clock shifter, phase_gen and the comparator switch.
