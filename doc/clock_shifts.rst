@@ -7,7 +7,7 @@ delayed by the shift. A stop of the transient at one shift and not at another is
 the circuit at those instants, so a change holds only where every shift finishes. The runs
 share the machine, so their CPU times are those of a loaded machine.
 
-Run on 2026-12-26 on commit c2ab8fc: ``signoff sim bench/shifts.toml conversion --corner tt,ss_cold,ff_hot --samples 0 --at clk_shift_ns=0,0.25,0.5 -j 9 --out build/shifts`` ended with exit code 1.
+Run on 2026-12-26 on commit c9e921e, whose circuits and conversion decks c2ab8fc keeps unchanged: ``signoff sim bench/shifts.toml conversion --corner tt,ss_cold,ff_hot --samples 0 --at clk_shift_ns=0,0.25,0.5 -j 9 --out build/shifts`` ended with exit code 1.
 
 .. list-table::
    :header-rows: 1
