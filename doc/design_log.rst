@@ -920,3 +920,35 @@ Newton iterations against 333,384:
 33.9 points a cycle fall outside the first 40 ns after the edges. The budget of 250 points a cycle
 is still missed: about 400 of the 457 fall in the 10 ns after each edge, where the logic's clock
 driver, the clock shifter, phase_gen and the comparator switch.
+
+An input bridge doubles the points of every clock edge
+------------------------------------------------------
+
+*Failure.* CI on a clean clone of c2ab8fc took 224 CPU minutes (223.1 user and 1.4 system) against
+200, more than the 212 of b7b0da0, although the conversions took 11 % fewer Newton iterations
+(296,797 against 333,384 at tt). ngspice's load time a Newton iteration was 2.40 ms in that run
+against 1.88 ms in the run of b7b0da0. The same 16-cycle deck run twice gave 110.8 and 131.9 s of
+load time, and eight copies side by side took 164 to 186 CPU s against 160 s alone and 191 to
+205 s for four copies, so the CPU time of a run on this machine moves by about a fifth from hour
+to hour whatever the project does.
+
+*Cause.* Of what the project can change, the logic's place in the transient. The source-driven deck
+(``bench/conversion.sp``, clock and run from sources through 1 kΩ, no logic), run for 18 µs at tt,
+took 198 accepted points a convert cycle; with a stdcell buffer driving the clock, 208. The same deck
+with one ``adc_bridge`` reading a copy of the clock into a digital node that nothing reads took 416,
+and with the whole logic beside it, idle, 416 as well. The whole-circuit deck with the logic in the
+loop takes 457. With the bridge present the steps through each edge are two to three times
+shorter (10 to 30 ps against 30 to 100 ps in the first 40 ns after the rising edge at 10 µs), and
+trtol 14 changes no point, while without it trtol 14 lengthens the steps (and the run stopped on an
+npn13G2 of the core at 5.5 µs). So with an event-driven instance in the circuit something other than
+the truncation error sets the step. A public copy of ngspice's source, not necessarily that of
+version 45, was read (the transient loop, CKTtrunc, MIFtrunc and the adc_bridge model) without
+finding what. Neither a threshold band on the bridge,
+nor 1 ps clock edges at its input, nor leaving the bit out of it changed the points, and a bridge
+reading the DC vddd doubled them as well, so the bridge's presence and not its events is what
+counts. The options noopalter, convstep and convabsstep (1e3) and maxevtiter changed nothing.
+
+*Fix.* None yet. The sequencer and decimator must run in the conversion transient, so the next step
+is to find which part of ngspice's event handling shortens the steps, with a debug build or its
+step trace, before any change to the circuit is made for CPU time. Until then CI's CPU time stays
+over its budget, and the README gives the measured figure.

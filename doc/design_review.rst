@@ -84,9 +84,11 @@ that it has not been run yet.
      - ``logic_bench`` row (rtl bench: ready held low gives a fault and no done, ready late by 40 and
        60 cycles converts from ready); ramp bench (``bench/conversion_ramp.sp``, vdda ramped over
        100 µs with start high from t = 0, the host asking again after the fault), rows
-       ``ramp_done_before_ready`` (met) and ``ramp_first_code`` (open, 0.69 %, because the first
-       conversion starts while vdda and vcm still ramp); ``ready_headroom`` and ``ready_steady``
-       rows (startup bench, slow vdda ramp with enable high, every corner)
+       ``ramp_done_before_ready`` (met) and ``ramp_first_code`` (met, 0.179 %, once integrator1
+       holds vcm through each integrate phase: the first conversion starts while vdda and vcm still
+       ramp, and the moving vcm had put 4.1 mV into v1 each cycle, 0.655 % before);
+       ``ready_headroom`` and ``ready_steady`` rows (startup bench, slow vdda ramp with enable high,
+       every corner)
    * - R8
      - The start-up row was held to the schematic. A schematic that settles in 4.5 µs can miss 5 µs
        once wiring capacitance on the mirror gate and e2 is drawn, and no configuration checked the
@@ -165,8 +167,9 @@ that it has not been run yet.
      - KLU in the conversion transient, the operating points on Sparse. phase_gen timed by gate
        delays with no RC delay element, and integrator1's steering gates on the early phases.
      - the conversion bench prints points_per_cycle and cpu_s; the CPU time of one conversion and of
-       the whole of CI in the README. The budget of 250 points a cycle is not met (about 476 at tt,
-       doc/design_log.rst)
+       the whole of CI in the README. The budget of 250 points a cycle is not met (about 457 at tt;
+       the source-driven deck takes about 200, and one event-driven bridge in it doubles that,
+       doc/design_log.rst), and CI's CPU time is over 200 minutes
    * - R18
      - density_latch_preset preset the SR latch by .ic, but run low forces the bit to 0, so a preset
        of 1 contradicted the circuit.

@@ -109,9 +109,11 @@ the measurement code's count of the recorded bit in each. ``make shifts`` conver
 with the clock shifted by 0, 0.25 and 0.5 ns, and every run finished with the same D at its corner
 (doc/clock_shifts.rst). The clock has its own level shifter (ls_clock) with every node driven, and
 the transient runs on KLU (doc/design_log.rst). With vdda ramped over 100 µs no result comes before
-ready, but the first code reads 0.69 % high because that conversion starts while vdda and vcm still
-rise (0.65 % in this run), so ramp_first_code stays open in signoff/pending with two stretch rows and the rule script
-that the project does not write. The drawn core takes 142.3 µm by 137.9 µm (ptat_core) and 55.5 µm
+ready, and the first code, whose conversion starts while vdda and vcm still rise, reads within
+0.2 % of the operating point at full vdda, because integrator1 holds vcm through each integrate
+phase (it read 0.655 % high before, when the moving vcm put 4.1 mV into v1 each cycle).
+signoff/pending holds the two stretch rows that are missed and the rule script that the project
+does not write. The drawn core takes 142.3 µm by 137.9 µm (ptat_core) and 55.5 µm
 by 50.0 µm (bjt_frontend).
 
 The crossings of the ranges that the corners miss (ss at 140 °C and 3.0 V, ff at -20 °C and
