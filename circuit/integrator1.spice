@@ -22,7 +22,8 @@ XDHN vcmh p1e_b vcmh vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1
 XSRN vcmh reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ drives vcmh while run is low
 XCHA vcmh vss cap_cmim w=25.75u l=25.75u
 XCHB vcmh vss cap_cmim w=25.75u l=25.75u
-* 2 pF: the half-channel that the dummy leaves makes well under 0.1 mV on it
+* 2 pF, two units as the offset store: with it the whole error charge of integrator1 stays within
+* 0.034 fC at tt, ss_cold and ff_hot (errcharge bench), against 0.1 fC
 
 * capacitors, plus pin towards the summing node
 XCS1 bot top cap_cmim w=25.75u l=25.75u
