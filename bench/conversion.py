@@ -40,6 +40,11 @@ TRAN_RAMP = "tran 2n 222u 0 50n"
 # points), and KLU gives the same D at tt and loop states within 3 uV. The operating points stay
 # on Sparse, where KLU failed at some points of the operating_point bench.
 KLU = ".option klu"
+
+# The co-simulated logic cannot go back in time. ngspice says so in the log when a rejected analog
+# step makes it hand the logic an earlier time than one it already took; the logic's result is
+# then not that of the recorded analog side.
+COSIM_REVERSAL = "time reversal"
 MEASURED = ["v(clk)", "v(run)", "v(bit_out)", "i(vdda)"]
 LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.sum)"]
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
@@ -247,9 +252,17 @@ def convert(env, circuit=LOGIC, tran=TRAN):
         raise BenchError(f"ngspice failed: {last_error(log)}")
     if operating_point_failed(without_powered_off_start(log)):
         raise BenchError(f"the operating point or the transient failed: {last_error(log)}")
+    check_cosim_time(log)
     if log != without_powered_off_start(log):
         check_powered_off_start(env)
     return log
+
+
+def check_cosim_time(log):
+    """Refuse a conversion log in which the co-simulated logic was handed a time it had passed."""
+    lines = [line for line in log.splitlines() if COSIM_REVERSAL in line]
+    if lines:
+        raise BenchError(f"the logic was sent back in time {len(lines)} times, first: {lines[0].strip()}")
 
 
 def without_powered_off_start(log):

@@ -179,6 +179,15 @@ def logic_nodes(cells, top):
     return {node: node in low_domain for node in sorted(nodes)}
 
 
+# ngspice tries a transient operating point after gmin and source stepping fail, and method()
+# counts a point found that way as failed from zero all the same. Switching it off (step 0; the
+# first three fields keep the direct try and one gmin and one source stepping, ngspice's own
+# choice) leaves every judged point as it was: ss_cold's 0 C, 3.0 V point failed from zero in
+# 36 CPU s against about 110 with the transient op, and its 20 C, 3.0 V point gave the same
+# record, node for node.
+OPTRAN_OFF = "optran 1 1 1 0 10u 0"
+
+
 # one point
 def deck(env, header, temp, vdd, nodeset, raw):
     lines = [
@@ -196,6 +205,7 @@ def deck(env, header, temp, vdd, nodeset, raw):
         f"alterparam vdd = {vdd:g}",
         "reset",
         f"option temp = {temp:g}",
+        OPTRAN_OFF,
         "op",
         "set filetype=ascii",
         f"write {raw}",
@@ -261,7 +271,7 @@ def method(log):
 def fallback(log):
     """What ngspice did after gmin and source stepping failed."""
     if "Transient op started" not in log:
-        return "no transient op"
+        return "transient op off"
     singular = re.findall(r"singular matrix:\s+check nodes? (\S+)", log)
     first = f", first singular node {singular[0]}" if singular else ""
     if "Transient op finished successfully" in log:

@@ -952,3 +952,70 @@ counts. The options noopalter, convstep and convabsstep (1e3) and maxevtiter cha
 is to find which part of ngspice's event handling shortens the steps, with a debug build or its
 step trace, before any change to the circuit is made for CPU time. Until then CI's CPU time stays
 over its budget, and the README gives the measured figure.
+
+ngspice lowers trtol to 1 in a deck with an XSPICE device, and no looser setting finishes
+----------------------------------------------------------------------------------------
+
+*Failure.* The entry above left open why one event-driven bridge doubled the accepted points of the
+source-driven deck. Whatever the cause, CI's CPU time stays over its 200 minutes while each
+conversion takes about 460 points a cycle.
+
+*Cause.* ngspice sets trtol, the multiple of the Newton tolerance that the truncation error may
+reach, from its default of 7 down to 1 for the whole circuit as soon as the deck holds one XSPICE
+"A" device; every conversion log says "Reducing trtol to 1 for xspice 'A' devices", and the control
+variable ``xtrtol`` sets another value. That is why ``.option trtol`` changed no point with the bridge
+present. The device's kind does not matter: in the 18 µs source-driven run at tt an analog-only
+``gain`` code model and a digital-only pull-up and inverter each gave 7,656 accepted points, as the
+bridge did, against 3,649 with none.
+
+*Attempts.* Each is a set of whole conversions (``make shifts``: tt, ss_cold and ff_hot at clock
+shifts of 0, 0.25 and 0.5 ns, and the ramp bench at tt), made on c9340f9 with the one change.
+
+1. ``set xtrtol=7`` in the conversion transient, the tolerance of every block bench. A 16-cycle run at
+   tt took 215 accepted points a cycle against 457 with every bit the same, v1 drifting 25 µV a
+   cycle from the trtol 1 run. In whole conversions five of nine runs stopped with "timestep too
+   small" naming an npn13G2 of the core or the front end (at 4.4, 38.0, 49.0, 61.0 and 114.0 µs), and
+   the ramp stopped at 163.0 µs. Every run logged "time reversal in Icarus Shim VPI" 3 to 43
+   times: a rejected analog step handed the co-simulated logic a time it had already passed, so the
+   logic's record no longer belongs to the analog one. The three that finished gave D = 2939 at tt
+   (0.25 and 0.5 ns) and 2450 at ss_cold at 213 points a cycle and about 450 CPU s; the ninth,
+   ff_hot at 0.5 ns, was ended unfinished after 19 reversals.
+2. ``set xtrtol=2``. No time reversal in ten runs, 359 to 364 points a cycle, and the same D as at
+   trtol 1 in every run that finished (2938, 2449 and 4146), at 685 to 774 CPU s on a loaded machine.
+   tt at shift 0 stopped at 31.006 µs (front-end npn13G2 x39), and the ramp ran to its end with
+   ramp_first_code at 0.213 % against 0.179 % at trtol 1 and the limit of 0.2 %.
+3. The source-driven deck (``bench/conversion.sp``, no XSPICE device) for the mismatch samples and
+   the model's transistor conversion, which need no logic. At tt and 27 °C it stopped at 31.000 µs
+   at ngspice's own trtol of 7 and at 39.000 µs with ``.option trtol=1``, so it cannot stand in.
+
+At trtol 1 the options abstol 1e-10 and 1e-11 and vntol 1e-5 left the accepted points of a 16-cycle
+run unchanged (10,391, 10,393 and 10,390 against 10,390), and vntol 1e-5 moved v1 by 1.2 mV over 16
+cycles.
+
+The stop of the source-driven deck at 31.000 µs repeats in two CPU minutes, and it stays with Sparse
+in place of KLU (31.000 µs), with selft=0 on every npn13G2 (31.004 µs), with gmin 1e-10 (34.0 µs),
+rshunt 1e12 (21.004 µs), cshunt 1e-17 (4.004 µs), and with the schematic ptat_core and
+bjt_frontend in place of the extracted ones (34.000 µs, naming node vdda). Each falls on the first
+step after a rising clock edge in a quiet half cycle, Newton fails at every step from 100 ps down to
+6.25e-20 s, and the record up to it holds no NaN, so the device that ngspice names is not the cause.
+
+*Fix.* None for the CPU budget. The conversion keeps trtol 1, as ngspice sets it: every whole
+conversion at trtol 1 has finished (every CI run, ``make shifts`` nine of nine, ``make crossings``),
+and no looser setting finished at every shift. The conversion bench now fails a run whose log holds a
+time reversal of the co-simulation. The next step is to find the device model whose evaluation fails
+on the first step after a clock edge, starting from the two-minute stop of the source-driven deck.
+
+The operating-point bench spent its time on a transient it discards
+------------------------------------------------------------------
+
+*Failure.* The operating_point bench took 482 CPU s at ss_cold and 355 at ff_hot against 131 at tt
+in the clean-clone CI run of 9f9433a. Each point that found no solution from zero cost about
+110 CPU s, against 3 to 14 s for a point that converged.
+
+*Cause.* After gmin and source stepping fail, ngspice runs a transient operating point (10 µs at
+100 ns steps), and the bench counts a point found that way as failed from zero all the same, then
+solves it again from its nearest neighbour. The transient was time spent on an answer never used.
+
+*Fix.* The operating-point decks switch that transient off (``optran 1 1 1 0 10u 0``, which keeps the
+direct try, gmin stepping and source stepping). ss_cold's point at 0 °C and 3.0 V then failed from
+zero in 36 CPU s, and its point at 20 °C and 3.0 V gave the same record as before, node for node.

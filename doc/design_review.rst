@@ -167,9 +167,10 @@ that it has not been run yet.
      - KLU in the conversion transient, the operating points on Sparse. phase_gen timed by gate
        delays with no RC delay element, and integrator1's steering gates on the early phases.
      - the conversion bench prints points_per_cycle and cpu_s; the CPU time of one conversion and of
-       the whole of CI in the README. The budget of 250 points a cycle is not met (about 457 at tt;
-       the source-driven deck takes about 200, and one event-driven bridge in it doubles that,
-       doc/design_log.rst), and CI's CPU time is over 200 minutes
+       the whole of CI in the README. The budget of 250 points a cycle is not met (about 457 at tt:
+       ngspice lowers trtol from 7 to 1 in a deck with an XSPICE device, and no looser setting
+       finished every whole conversion, doc/design_log.rst), and CI's CPU time is over 200 minutes
+       (signoff/pending, ci_cpu_time)
    * - R18
      - density_latch_preset preset the SR latch by .ic, but run low forces the bit to 0, so a preset
        of 1 contradicted the circuit.

@@ -128,3 +128,10 @@ def test_clock_shift_reads_nanoseconds():
 def test_clock_shift_refuses_a_garbled_or_far_value(text):
     with pytest.raises(bench.BenchError):
         bench.clock_shift(text)
+
+
+def test_cosim_time_reversal_fails_the_run():
+    bench.check_cosim_time("Circuit: x\nReducing trtol to 1 for xspice 'A' devices\nDoing analysis\n")
+    log = "ok\nError: time reversal (3.1002048e-05->3.100112151e-05) in Icarus Shim VPI!\nmore\n"
+    with pytest.raises(bench.BenchError, match="1 times"):
+        bench.check_cosim_time(log)

@@ -158,3 +158,11 @@ def test_nearest_of_nothing():
 def test_starting_guess_leaves_out_sources_and_branches():
     values = {"xdut.vx": 0.4, "vdda_pin": 3.3, "vdda#branch": -1e-4, "xdut.p1": 3.3}
     assert bench.starting_guess(values) == {"xdut.vx": 0.4, "xdut.p1": 3.3}
+
+
+def test_deck_switches_the_transient_op_off_before_op(monkeypatch):
+    env = {"SIGNOFF_NETLIST": "cells.spice", "PDK_ROOT": "/nonexistent"}
+    monkeypatch.setattr(bench, "stdcells", lambda env: "stdcells.spice")
+    lines = bench.deck(env, "header.spice", 0, 3.0, None, "p.raw").splitlines()
+    assert lines[lines.index("op") - 1] == "optran 1 1 1 0 10u 0"
+    assert bench.fallback("Warning: source stepping failed\n") == "transient op off"
