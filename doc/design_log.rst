@@ -1019,3 +1019,6 @@ solves it again from its nearest neighbour. The transient was time spent on an a
 *Fix.* The operating-point decks switch that transient off (``optran 1 1 1 0 10u 0``, which keeps the
 direct try, gmin stepping and source stepping). ss_cold's point at 0 °C and 3.0 V then failed from
 zero in 36 CPU s, and its point at 20 °C and 3.0 V gave the same record as before, node for node.
+In the clean-clone CI run of f0b1d4b the bench took 186 CPU s at ss_cold and 136 at ff_hot, with
+the same three and two points from a neighbour and no failure, and CI took 215.0 CPU minutes against
+224.5 in the run of 9f9433a.
