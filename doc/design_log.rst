@@ -998,12 +998,21 @@ rshunt 1e12 (21.004 µs), cshunt 1e-17 (4.004 µs), and with the schematic ptat_
 bjt_frontend in place of the extracted ones (34.000 µs, naming node vdda). Each falls on the first
 step after a rising clock edge in a quiet half cycle, Newton fails at every step from 100 ps down to
 6.25e-20 s, and the record up to it holds no NaN, so the device that ngspice names is not the cause.
+ngspice's ten warnings of a node at NaN (``set ngdebug``) are spent on the gmin stepping of the
+operating point, which passes through NaN at vdda and converges all the same. Started instead with
+``uic`` from the node voltages of a converged operating point, the deck stopped at 12.004 µs right
+after "The temperature limiting function received NaN" and ten warnings of vdda at NaN: the Newton
+solution turns NaN on that step, and every later try inherits it. Leaving out the 45 npn13G2 dummies
+whose every terminal is vss left the stop at 12.004 µs; leaving out the four PMOS dummies whose every
+terminal is vdda moved it to 34.000 µs, with the same NaN.
 
 *Fix.* None for the CPU budget. The conversion keeps trtol 1, as ngspice sets it: every whole
 conversion at trtol 1 has finished (every CI run, ``make shifts`` nine of nine, ``make crossings``),
 and no looser setting finished at every shift. The conversion bench now fails a run whose log holds a
-time reversal of the co-simulation. The next step is to find the device model whose evaluation fails
-on the first step after a clock edge, starting from the two-minute stop of the source-driven deck.
+time reversal of the co-simulation. The next step is to find the device whose evaluation first
+returns NaN on the first step after a clock edge, starting from the one-minute ``uic`` stop of the
+source-driven deck. Even with the stops gone, trtol 2 moved ramp_first_code over its limit and
+trtol 7 sent the logic back in time, so a looser trtol alone would not meet the CPU budget.
 
 The operating-point bench spent its time on a transient it discards
 ------------------------------------------------------------------
