@@ -143,7 +143,10 @@ minutes). The budget of 250 points a cycle and 10 CPU minutes a conversion at tt
 ngspice lowers trtol from 7 to 1 in a deck that holds an XSPICE device, which doubles the points,
 and at trtol 2 or 7, or in the source-driven deck without the logic, whole conversions stopped at
 some clock edges (doc/design_log.rst). The CPU time of the same deck on this machine moves by about
-a fifth from hour to hour.
+a fifth from hour to hour: a second clean-clone run of ``.ci/run``, of commit 6ccf104 (which changes
+only the README, doc/ and the pending list) an hour later, was green as well but took 38 minutes of
+wall time (2,274 s) and 241.1 minutes of CPU time (14,374 s user, 93 s system); its tt conversion
+took the same 62,523 accepted points and 296,797 Newton iterations in 969 CPU s against 776.
 
 Commands
 --------
