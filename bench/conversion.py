@@ -46,7 +46,8 @@ KLU = ".option klu"
 # then not that of the recorded analog side.
 COSIM_REVERSAL = "time reversal"
 MEASURED = ["v(clk)", "v(run)", "v(bit_out)", "i(vdda)"]
-LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.sum)"]
+LOOP = ["v(xdut.xmodulator.v1)", "v(xdut.xmodulator.v2)", "v(vcm)", "v(xdut.xmodulator.xint2.sum)",
+        "v(xdut.xmodulator.xint1.sum)", "v(xdut.xmodulator.xint1.vcmh)"]
 MISMATCH_LIB = re.compile(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", re.MULTILINE | re.IGNORECASE)
 
 

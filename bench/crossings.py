@@ -20,6 +20,9 @@ RUNS = [
     ("integrator1", ["errcharge", "errcharge_strobing"], ["ss_hot_low", "ff_cold_low", "tt_passives_wcs", "tt_passives_bcs"]),
     ("comparator and level shifters", ["comparator", "strobe"], ["sf_cold_low", "fs_cold_low"]),
     ("operating point of the conversion circuit", ["operating_point"], ["sf", "fs"]),
+    ("conversion at the crossings of supply and temperature", ["conversion"],
+     ["tt_cold_low", "tt_cold_high", "tt_hot_low", "tt_hot_high", "ss_cold_high", "ss_hot_low", "ss_hot_high",
+      "ff_cold_low", "ff_cold_high", "ff_hot_low"]),
 ]
 
 CORNERS = {
@@ -31,6 +34,14 @@ CORNERS = {
     "fs_cold_low": "fs MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C",
     "sf": "sf MOS, typical passives, 3.3 V, vddd 1.2 V, 27 °C, and the bench's grid of -20 to 140 °C and 3.0 to 3.6 V",
     "fs": "fs MOS, typical passives, 3.3 V, vddd 1.2 V, 27 °C, and the bench's grid of -20 to 140 °C and 3.0 to 3.6 V",
+    "tt_cold_low": "tt MOS, typical passives, 3.0 V, vddd 1.08 V, -20 °C",
+    "tt_cold_high": "tt MOS, typical passives, 3.6 V, vddd 1.32 V, -20 °C",
+    "tt_hot_low": "tt MOS, typical passives, 3.0 V, vddd 1.08 V, 140 °C",
+    "tt_hot_high": "tt MOS, typical passives, 3.6 V, vddd 1.32 V, 140 °C",
+    "ss_cold_high": "ss MOS, wcs passives and HBT, 3.6 V, vddd 1.32 V, -20 °C",
+    "ss_hot_high": "ss MOS, wcs passives and HBT, 3.6 V, vddd 1.32 V, 140 °C",
+    "ff_cold_high": "ff MOS, bcs passives and HBT, 3.6 V, vddd 1.32 V, -20 °C",
+    "ff_hot_low": "ff MOS, bcs passives and HBT, 3.0 V, vddd 1.08 V, 140 °C",
 }
 
 

@@ -9,6 +9,8 @@ from measure.waveform import MeasureError, average, crossings, read_table, value
 
 CYCLES = 128
 SUMMING2 = "v(xdut.xmodulator.xint2.sum)"
+SUMMING1 = "v(xdut.xmodulator.xint1.sum)"
+HELD_VCM1 = "v(xdut.xmodulator.xint1.vcmh)"
 
 
 def cycle_edges(time, clk, run, vddd, cycles=CYCLES):
@@ -141,12 +143,14 @@ def figures(folder, vddd):
         vx, vbe = operating["vx_dc"][0], operating["vbe_dc"][0]
         time, clk, run, bit, current = (record[name] for name in ("time", "v(clk)", "v(run)", "v(bit_out)", "i(vdda)"))
         loop_time, summing, vcm = (loop[name] for name in ("time", SUMMING2, "v(vcm)"))
+        summing1, held1 = loop[SUMMING1], loop[HELD_VCM1]
     except KeyError as error:
         raise MeasureError(f"the deck wrote no vector {error}") from None
     ratio = density(vx, vbe)
     bits, start, stop = capture_bits(time, clk, run, bit, vddd)
     starts, _ = cycle_edges(time, clk, run, vddd, len(bits))
     residue = offset_residue_mv(loop_time, summing, vcm, starts[1:] + [stop])
+    residue1 = offset_residue_mv(loop_time, summing1, held1, starts[1:] + [stop])
     code = counter_cascade(bits)
     logic_code = logic_result(events, stop)
     mu = code / full_scale(len(bits))
@@ -162,6 +166,7 @@ def figures(folder, vddd):
         "density_error_pct": density_error_pct(mu, ratio),
         "supply_current_ua": -1e6 * average(time, current, start, stop),
         "int2_offset_residue_mv": residue,
+        "int1_offset_residue_mv": residue1,
         "points_per_cycle": points_per_cycle(time, start, stop, len(bits)),
     }
 

@@ -193,7 +193,8 @@ def test_capture_refuses_run_that_never_rises():
 
 # files
 
-def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None, residue=-1.5e-3, logic_offset=0):
+def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None, residue=-1.5e-3, logic_offset=0,
+              residue1=0.7e-3):
     bits = ideal_bits(vx, vbe)
     time, clk, run, bit = bench_record(bits)
     with open(folder / "conversion.dat", "w") as handle:
@@ -205,9 +206,9 @@ def write_run(folder, vx=0.4, vbe=0.6, current=-50e-6, garble=None, residue=-1.5
     with open(folder / "operating_point.dat", "w") as handle:
         handle.write(" a vx_dc vbe_dc\n 0 {:.9e} {:.9e}\n".format(vx, vbe))
     with open(folder / "loop.dat", "w") as handle:
-        handle.write(f" time v(vcm) {conversion.SUMMING2}\n")
+        handle.write(f" time v(vcm) {conversion.SUMMING2} {conversion.SUMMING1} {conversion.HELD_VCM1}\n")
         for moment in time:
-            handle.write(f" {moment:.9e} 1.65 {1.65 + residue:.9e}\n")
+            handle.write(f" {moment:.9e} 1.65 {1.65 + residue:.9e} {1.64 + residue1:.9e} 1.64\n")
     with open(folder / "logic.log", "w") as handle:
         handle.write("ready 1200.000 1\nrun 3003.000 1\nrun 131003.000 0\n")
         handle.write("done 1000.000 result 17 overheat 0\n")
@@ -231,6 +232,7 @@ def test_post_script_prints_figures(tmp_path):
     assert float(printed["density_error_pct"]) < 0.065
     assert float(printed["supply_current_ua"]) == pytest.approx(50.0, rel=1e-6)
     assert float(printed["int2_offset_residue_mv"]) == pytest.approx(-1.5, abs=1e-6)
+    assert float(printed["int1_offset_residue_mv"]) == pytest.approx(0.7, abs=1e-6)
     assert float(printed["points_per_cycle"]) > 0
 
 
