@@ -19,7 +19,7 @@ Xota vdda vss vcmh inn drive ibias ota
 * is low the reset switch drives vcmh too, so the node is never left to leakage.
 XSHN vcmh p1e vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ as the bottom-plate switch, settles 2 pF within p1e
 XDHN vcmh p1e_b vcmh vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u $ half-size dummy, takes back the channel charge left on vcmh
-XSRN vcmh reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ drives vcmh while run is low
+XSRN vcmh reset vcm vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ drives vcmh while run is low, as wide as the summing-node reset that it recharges after each wake-cycle dump
 XCHA vcmh vss cap_cmim w=25.75u l=25.75u
 XCHB vcmh vss cap_cmim w=25.75u l=25.75u
 * 2 pF, two units as the offset store: with it the whole error charge of integrator1 stays within
@@ -94,9 +94,13 @@ XDZN inn store_b inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1
 
 * summing node to the held vcm and feedback plate to vcm while run is low
 * The summing node resets to vcmh, the voltage the ota holds it at, so the stored offset
-* carries no difference between vcm and vcmh.
-XSSN sum reset vcmh vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
-XDSN sum reset_b sum vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
+* carries no difference between vcm and vcmh. While run is low the bit is 0, so every wake
+* cycle still samples VX and dumps Cs1 VX into the summing node in p2, and the reset must
+* settle that before store opens at the end of the last one. At ss, 3.0 V and 140 C a 0.6 um
+* switch charging the node's 5 pF left it 1.5 mV below vcmh, which the offset store kept as
+* 1.6 fC of error charge a cycle.
+XSSN sum reset vcmh vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ time constant about 35 ns at ss, 3.0 V and 140 C
+XDSN sum reset_b sum vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.36p ad=0.36p ps=3u pd=3u $ half-size dummy
 XSFN fb reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XSFP fb reset_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 
