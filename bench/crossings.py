@@ -50,11 +50,12 @@ def run(title, benches, corners, index):
     command = ["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners), "--samples", "0",
                "-j", os.environ.get("CROSSINGS_JOBS", "4"), "--out", out]
     print(f"crossings: {title}: {' '.join(command)}", flush=True)
+    # Name the tree as the simulations read it, before any later edit during the run.
+    today = f"{datetime.date.today().isoformat()} on {revision()}"
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
     for line in lines:
         print(f"  {line}", flush=True)
-    today = f"{datetime.date.today().isoformat()} on {revision()}"
     with open(os.path.join(ROOT, out + ".summary"), "w") as handle:
         handle.write("\n".join([today, str(done.returncode), " ".join(command)] + lines) + "\n")
     return command, done.returncode, lines

@@ -61,7 +61,7 @@ def table(found):
     return text
 
 
-def report(command, code, lines):
+def report(command, code, lines, tree):
     """doc/clock_shifts.rst from one run; True when every corner and shift gave a code."""
     found = parse(lines)
     missed = [line.strip() for line in lines if line.strip().startswith("row ") and ", met" not in line]
@@ -76,7 +76,7 @@ def report(command, code, lines):
         "the circuit at those instants, so a change holds only where every shift finishes. The runs",
         "share the machine, so their CPU times are those of a loaded machine.",
         "",
-        f"Run on {today} on {revision()}: ``{' '.join(command)}`` ended with exit code {code}.",
+        f"Run on {today} on {tree}: ``{' '.join(command)}`` ended with exit code {code}.",
         "",
     ] + table(found)
     if missed:
@@ -95,12 +95,14 @@ def main():
     command = ["signoff", "sim", CONFIG, "conversion", "--corner", ",".join(CORNERS), "--samples", "0",
                "--at", "clk_shift_ns=" + ",".join(SHIFTS), "-j", os.environ.get("SHIFTS_JOBS", "8"), "--out", out]
     print(f"shifts: {' '.join(command)}", flush=True)
+    # Name the tree as the simulations read it, before any later edit during the run.
+    tree = revision()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     lines = [line for line in (done.stdout + done.stderr).splitlines() if line.strip()]
     for line in lines:
         print(f"  {line}", flush=True)
     try:
-        complete = report(command, done.returncode, lines)
+        complete = report(command, done.returncode, lines, tree)
     except ShiftError as error:
         print(f"shifts: {error}", file=sys.stderr)
         return 1

@@ -23,7 +23,7 @@ XSRN vcmh reset vcm vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.72p ad=0.72p ps=5.
 XCHA vcmh vss cap_cmim w=25.75u l=25.75u
 XCHB vcmh vss cap_cmim w=25.75u l=25.75u
 * 2 pF, two units as the offset store: with it the whole error charge of integrator1 stays within
-* 0.034 fC at tt, ss_cold and ff_hot (errcharge bench), against 0.1 fC
+* 0.04 fC at tt, ss_cold and ff_hot (errcharge bench), against 0.1 fC
 
 * capacitors, plus pin towards the summing node
 XCS1 bot top cap_cmim w=25.75u l=25.75u

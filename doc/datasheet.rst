@@ -244,6 +244,11 @@ with their reasons, in signoff/pending.
 
 .. include:: results.rst
 
+The conversion was also run, outside CI, at the ten crossings of 3.0 and 3.6 V with −20 and 140 °C
+at tt, ss and ff with their own passives (``make crossings`` on commit f38170e, schematic with the
+core extracted, doc/crossings.rst). Its density error stayed between 0.00001 and 0.108 %, and the
+supply current while converting rose to 128 to 157 µA at 140 °C.
+
 The npn13G2 card is specified from −40 to 125 °C and for VBE from 0.65 to 0.96 V. Every npn13G2
 figure above 125 °C is extrapolated in temperature. VBE of Q3 falls below 0.65 V above 44 to 51 °C
 (frontend bench at the three corners), so from there on the figures are extrapolated in bias as

@@ -1031,3 +1031,42 @@ zero in 36 CPU s, and its point at 20 °C and 3.0 V gave the same record as befo
 In the clean-clone CI run of f0b1d4b the bench took 186 CPU s at ss_cold and 136 at ff_hot, with
 the same three and two points from a neighbour and no failure, and CI took 215.0 CPU minutes against
 224.5 in the run of 9f9433a.
+
+Integrator1's summing node sat below the held vcm at slow, hot, low supply
+--------------------------------------------------------------------------
+
+*Failure.* The conversion at the ten crossings of 3.0 and 3.6 V with −20 and 140 °C (``make
+crossings`` on commit 4b43415, schematic with the core extracted) missed the density row at ss with
+wcs passives and HBT, 3.0 V and 140 °C (ss_hot_low): D = 4073 against 4086.5 from the operating
+point, 0.331 % against 0.2 %. Its summing node read 1.82 mV below vcmh at the end of the integrate
+phases, for either bit. The other nine crossings met the row (0.034 to 0.135 %) with the summing
+node 0.27 to 0.73 mV below vcmh, the most at 140 °C.
+
+*Cause.* While run is low the bit is 0, so every Wake cycle samples VX on Cs1 in p1 and dumps
+Cs1·VX into the summing node in p2. The reset switch to vcmh (0.6 µm NMOS) and vcmh's own reset
+switch to vcm must carry that charge back before the next rising edge, and the summing node holds
+about 5 pF (Cs1, the offset store towards the driven inn, and Cf1 towards the reset feedback
+plate). With its source at vcm the switch has little overdrive at 3.0 V, and a probe of the last
+Wake cycle at ss_hot_low showed a time constant of about 146 ns: 10 ns before store opened, the
+summing node was still 1.52 mV below vcmh and vcmh 1.9 mV below vcm. The offset store kept
+inn − sum = 1.71 mV against an ota offset of 0.08 mV, so Cs1 carried about 1.6 fC of error charge
+into Cf1 every cycle. At tt the same node had settled to 0.08 mV. The errcharge bench grounds vx,
+so its Wake cycles dump nothing and it read +0.009 fC at that crossing.
+
+*Fix.* Both reset switches are 2.4 µm wide instead of 0.6 µm, and the summing-node dummy 1.2 µm.
+In the same probe the summing node came within 0.002 mV of vcmh before store opened and read
++0.04 mV at the end of the first integrate phases, at ss_hot_low and at tt alike. ``make crossings``
+on commit f38170e then gave D = 4085 (0.037 %) at ss_hot_low and 0.00001 to 0.108 % at the ten
+crossings, the most at ff with −20 °C. The wider switch leaves more charge on the summing node when
+reset opens, which moved the errcharge rows to +0.034, +0.031 and +0.037 fC at tt, ss_cold and
+ff_hot (−0.022, +0.014 and −0.034 fC before), against ±0.1 fC. The phase margins of integrator1
+read 74.5°, 75.9° and 72.8°.
+
+The summing node still drifts against vcmh through the conversion, by about −5.6 µV a µs at tt,
+before and after the change, so the conversion bench's int1_offset_residue_mv, a mean over the
+128 cycles, reads −0.06 to −0.39 mV at the crossings and −0.32 mV at tt. The stored voltage across
+the offset capacitor grows at that rate. A DC run of the store switch's junction and of the ota's
+input device found under 0.1 pA at 140 °C against the 11 pA that the drift needs, and an abstol of
+1e-14 in place of 1e-12 left the drift as it was, so its cause is not found. Weighted by the
+counter cascade it acts as about −0.19 fC a cycle at tt, which lowers mu by about 2e-4, 0.05 % of
+the ratio, more than the error charge's share of the density budget (0.1 fC, 0.035 %).

@@ -200,6 +200,12 @@ that it has not been run yet.
      - The schematic takes the kit's default.
      - frontend bench at tt on the schematic and on the extracted core: the same VX, VBE and
        crossing (doc/design_log.rst)
+   * - R28
+     - At ss, 3.0 V and 140 °C the reset left integrator1's summing node 1.5 mV below vcmh when
+       store opened, so the density read 0.331 %.
+     - high
+     - Both reset switches four times wider.
+     - ``density_crossings`` row (``make crossings``, doc/crossings.rst)
 
 The npn13G2 card covers VBE from 0.65 to 0.96 V and temperatures up to 125 °C. At 140 °C the pair runs
 near 0.48 to 0.57 V, so every figure there is extrapolated in bias and temperature. A plain offset trim

@@ -117,11 +117,23 @@ does not write, and the two CPU budgets that are missed (CI's CPU time and the p
 cycle). The drawn core takes 142.3 µm by 137.9 µm (ptat_core) and 55.5 µm
 by 50.0 µm (bjt_frontend).
 
-The crossings of the ranges that the corners miss (ss at 140 °C and 3.0 V, ff at -20 °C and
-3.0 V, tt with wcs and with bcs passives, sf and fs at 3.0 V and -20 °C) are recorded in
-doc/crossings.rst, where every row met. The operating point of the whole circuit over its grid at sf
-and fs was run there too: every point converged, at sf one and at fs 12 of the 28 from the nodeset
-of the nearest solved point, as the bench does at a point whose solution from zero fails. The comparator's own bench, which
+``make crossings`` runs, outside CI, each block's shortest bench at the crossings of the ranges that
+the corners miss, and doc/crossings.rst keeps every line that ``signoff sim`` printed. Its run of
+commit f38170e covered:
+
+- start-up, front end, stability, strobe and integrator1's error charge at ss at 140 °C and 3.0 V, ff
+  at -20 °C and 3.0 V, and tt with wcs and with bcs passives,
+- the comparator and the strobe at sf and fs at 3.0 V and -20 °C,
+- the operating point of the whole circuit over its grid at sf and fs, where every point converged,
+  at sf 3 and at fs 10 of the 28 from the nodeset of the nearest solved point, as the bench does at a
+  point whose solution from zero fails,
+- the whole conversion at the ten crossings of 3.0 and 3.6 V with -20 and 140 °C at tt, ss and ff with
+  their own passives, held to the density row (density_crossings).
+
+Every row that binds there met, and the density error of the ten conversions lay between 0.00001
+and 0.108 % (0.037 % at ss, 3.0 V and 140 °C). The power-down, latch-clear, ramp and model benches
+were not run at the crossings. The supply current while converting, which binds at tt alone, rose
+to 128 to 157 µA at 140 °C. The comparator's own bench, which
 feeds no row, counts 4 wrong decisions at ±1 mV around vcm at tt and at both sf and fs crossings.
 Its schematic has an input offset of 3.25 mV at tt and 2.75 mV at both crossings (found in 0.5 mV
 steps by the same bench, ``signoff sim bench/crossings.toml comparator --corner tt --samples 0`` on
@@ -170,7 +182,7 @@ of the specification; only its last line ``SIGNOFF PASS`` is signed off. Today
 | ``make bench BENCH=startup CORNER=ss_cold`` | any bench at one corner |
 | ``make layout`` | both drawn cells into build/layout/ (``make layout_png`` remakes the PNGs in layout/) |
 | ``make shifts`` | the conversion at tt, ss_cold and ff_hot with the clock shifted by 0, 0.25 and 0.5 ns, outside CI, into doc/clock_shifts.rst |
-| ``make crossings`` | each block's shortest bench at the crossings the corners miss, outside CI, into doc/crossings.rst |
+| ``make crossings`` | each block's shortest bench at the crossings the corners miss, and the conversion at the ten crossings of 3.0 and 3.6 V with -20 and 140 °C, outside CI, into doc/crossings.rst |
 
 The conversion bench, ``bench/conversion.py``, first solves the circuit's own operating point with
 enable high and run low (under mismatch from a nodeset of every node of the same corner without
