@@ -33,10 +33,14 @@ Xload_ready ready_load ready_out vddd 0 sg13g2_buf_1
 
 .save i(vdda) v(xdut.enable_hv) v(xdut.enable_hv_b) v(xdut.run_hv) v(xdut.clk_hv)
 
+* Step capped at 20 ns. Near 155.7 us, with vddd at about 0.75 V, the vddd detectors of both ls_up
+* shifters resolve and enable_hv_b and run_hv_b rise by 3.6 V at about 2 V/ns. With the print step
+* of 100 ns as the only limit, ngspice stepped across that edge and Newton failed at ff_hot with the
+* core off, naming a front-end npn13G2.
 .control
 set wr_singlescale
 set wr_vecnames
-tran 100n 270u
+tran 100n 270u 0 20n
 wrdata powerdown.dat i(vdda) v(xdut.enable_hv) v(xdut.enable_hv_b)
 .endc
 .end

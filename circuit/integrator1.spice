@@ -23,7 +23,7 @@ XSRN vcmh reset vcm vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.72p ad=0.72p ps=5.
 XCHA vcmh vss cap_cmim w=25.75u l=25.75u
 XCHB vcmh vss cap_cmim w=25.75u l=25.75u
 * 2 pF, two units as the offset store: with it the whole error charge of integrator1 stays within
-* 0.04 fC at tt, ss_cold and ff_hot (errcharge bench), against 0.1 fC
+* 0.06 fC at tt, ss_cold and ff_hot (errcharge bench), against 0.1 fC
 
 * capacitors, plus pin towards the summing node
 XCS1 bot top cap_cmim w=25.75u l=25.75u
@@ -33,7 +33,11 @@ XCF1B sum fb cap_cmim w=25.75u l=25.75u
 * Cf1 of two Cs1 units
 XCAZA inn sum cap_cmim w=25.75u l=25.75u
 XCAZB inn sum cap_cmim w=25.75u l=25.75u
-* 2 pF holds the stored offset against switch charge and leakage
+XCAZC inn sum cap_cmim w=25.75u l=25.75u
+XCAZD inn sum cap_cmim w=25.75u l=25.75u
+* 4 pF holds the stored offset against switch charge and leakage. inn also has several fF to fixed
+* nodes, which take charge from the store when vcm moves: with 2 pF the summing node rose 0.8 mV
+* against vcmh while vdda and vcm still ramped in the first cycles of a conversion.
 
 * steer top plate by bit
 * The steering gates take the early phases. Their two gate stages put each top-plate edge
@@ -97,9 +101,9 @@ XDZN inn store_b inn vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1
 * carries no difference between vcm and vcmh. While run is low the bit is 0, so every wake
 * cycle still samples VX and dumps Cs1 VX into the summing node in p2, and the reset must
 * settle that before store opens at the end of the last one. At ss, 3.0 V and 140 C a 0.6 um
-* switch charging the node's 5 pF left it 1.5 mV below vcmh, which the offset store kept as
-* 1.6 fC of error charge a cycle.
-XSSN sum reset vcmh vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ time constant about 35 ns at ss, 3.0 V and 140 C
+* switch left the node 1.5 mV below vcmh, which the offset store kept as 1.6 fC of error charge
+* a cycle.
+XSSN sum reset vcmh vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ four times that switch
 XDSN sum reset_b sum vss sg13_hv_nmos w=1.2u l=0.45u ng=1 as=0.36p ad=0.36p ps=3u pd=3u $ half-size dummy
 XSFN fb reset vcm vss sg13_hv_nmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
 XSFP fb reset_b vcm vdda sg13_hv_pmos w=0.6u l=0.45u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u
