@@ -1057,16 +1057,51 @@ so its Wake cycles dump nothing and it read +0.009 fC at that crossing.
 In the same probe the summing node came within 0.002 mV of vcmh before store opened and read
 +0.04 mV at the end of the first integrate phases, at ss_hot_low and at tt alike. ``make crossings``
 on commit f38170e then gave D = 4085 (0.037 %) at ss_hot_low and 0.00001 to 0.108 % at the ten
-crossings, the most at ff with −20 °C. The wider switch leaves more charge on the summing node when
-reset opens, which moved the errcharge rows to +0.034, +0.031 and +0.037 fC at tt, ss_cold and
-ff_hot (−0.022, +0.014 and −0.034 fC before), against ±0.1 fC. The phase margins of integrator1
-read 74.5°, 75.9° and 72.8°.
+crossings, the most at ff with −20 °C. The offset store was then made 4 pF (next entry), and the
+figures of the final circuit are in doc/crossings.rst.
 
-The summing node still drifts against vcmh through the conversion, by about −5.6 µV a µs at tt,
-before and after the change, so the conversion bench's int1_offset_residue_mv, a mean over the
-128 cycles, reads −0.06 to −0.39 mV at the crossings and −0.32 mV at tt. The stored voltage across
-the offset capacitor grows at that rate. A DC run of the store switch's junction and of the ota's
-input device found under 0.1 pA at 140 °C against the 11 pA that the drift needs, and an abstol of
-1e-14 in place of 1e-12 left the drift as it was, so its cause is not found. Weighted by the
-counter cascade it acts as about −0.19 fC a cycle at tt, which lowers mu by about 2e-4, 0.05 % of
-the ratio, more than the error charge's share of the density budget (0.1 fC, 0.035 %).
+The summing node still drifts against vcmh through the conversion, by about −5.6 µV a µs at tt
+with the 2 pF store, before and after the change, so the conversion bench's int1_offset_residue_mv,
+a mean over the 128 cycles, read −0.06 to −0.39 mV at the crossings and −0.32 mV at tt. The
+stored voltage across the offset capacitor grows at that rate. A DC run of the store switch's
+junction and of the ota's input device found under 0.1 pA at 140 °C against the 11 pA that the
+drift needs, and an abstol of 1e-14 in place of 1e-12 left the drift as it was, so its cause is not
+found. Weighted by the counter cascade it acted as about −0.19 fC a cycle at tt, which lowers mu by
+about 2e-4, 0.05 % of the ratio, more than the error charge's share of the density budget (0.1 fC,
+0.035 %).
+
+The first code after the vdda ramp read 0.247 % once the summing node settled
+--------------------------------------------------------------------------------
+
+*Failure.* In the clean-clone CI run of 5eb4041, with the wider reset switches, ramp_first_code
+read 0.247 % (D = 2947) against 0.2 %, where it had read 0.179 % (D = 2945).
+
+*Cause.* The conversion of the ramp bench starts with vdda near 2.87 V, and vdda and vcm still rise
+through its first 14 cycles. In those cycles the summing node rose from +0.13 to +0.95 mV against
+vcmh, 0.8 mV for the 0.215 V that vcm rose. inn floats once store opens and has about 7.5 fF to
+nodes that do not follow vcm (its wire, the store switch's junction and the ota's input gate), and
+that capacitance takes its charge from the 2 pF store as inn follows vcm up. Weighted by the counter
+cascade the residue averaged +0.70 mV, about 0.19 % of the ratio. Before the change the reset had
+left the summing node below vcmh at 2.87 V as well, which cancelled part of it.
+
+*Fix.* The offset store is 4 pF (four units), which halves the share of the parasitic. The ramp bench
+then read 0.145 % (D = 2944) at tt. The errcharge rows read −0.039, −0.016 and −0.052 fC at tt,
+ss_cold and ff_hot and the phase margins of integrator1 74.4°, 75.9° and 72.7°
+(``signoff sim`` on the circuit that a45288f commits).
+
+The power-down transient stopped at ff_hot on the vddd detectors' edge
+----------------------------------------------------------------------
+
+*Failure.* In the same CI run the powerdown bench stopped at ff_hot with "timestep too small" at
+155.597 µs, naming a front-end npn13G2, and powerdown_current had no value. The deck had run to its
+end before the change of integrator1, with the same sources.
+
+*Cause.* At 155.69 µs, with vddd rising through about 0.75 V, the vddd detectors of both ls_up
+shifters resolve and enable_hv_b and run_hv_b rise by 3.6 V at about 2 V/ns. The tran line gave no
+step limit, so ngspice stepped at the print step of 100 ns, straight across that edge, and Newton
+found no solution at any smaller step. The npn13G2 that ngspice names sits at zero current with the
+core off. Before the change of integrator1 the steps happened to pass that edge.
+
+*Fix.* The deck caps the step at 20 ns, as the other short decks do. The run at ff_hot then finished
+with 35.9, 50.6 and 48.5 nA in the vddd-absent, present and fallen windows (50.6 nA before the
+change).
