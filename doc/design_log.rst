@@ -1057,8 +1057,9 @@ so its Wake cycles dump nothing and it read +0.009 fC at that crossing.
 In the same probe the summing node came within 0.002 mV of vcmh before store opened and read
 +0.04 mV at the end of the first integrate phases, at ss_hot_low and at tt alike. ``make crossings``
 on commit f38170e then gave D = 4085 (0.037 %) at ss_hot_low and 0.00001 to 0.108 % at the ten
-crossings, the most at ff with −20 °C. The offset store was then made 4 pF (next entry), and the
-figures of the final circuit are in doc/crossings.rst.
+crossings, the most at ff with −20 °C. With the 4 pF offset store of the next entry, ``make
+crossings`` on commit 0a2e962 gave 0.037 % at ss_hot_low and 0.00001 to 0.067 % at the ten
+crossings (doc/crossings.rst).
 
 The summing node still drifts against vcmh through the conversion, by about −5.6 µV a µs at tt
 with the 2 pF store, before and after the change, so the conversion bench's int1_offset_residue_mv,
@@ -1068,7 +1069,8 @@ junction and of the ota's input device found under 0.1 pA at 140 °C against the
 drift needs, and an abstol of 1e-14 in place of 1e-12 left the drift as it was, so its cause is not
 found. Weighted by the counter cascade it acted as about −0.19 fC a cycle at tt, which lowers mu by
 about 2e-4, 0.05 % of the ratio, more than the error charge's share of the density budget (0.1 fC,
-0.035 %).
+0.035 %). With the 4 pF store the drift fell to −3.1 µV a µs at tt, the residue read −0.03 to
+−0.21 mV at the crossings and −0.17 mV at tt, and D at tt rose from 2938 to 2939 (0.025 %).
 
 The first code after the vdda ramp read 0.247 % once the summing node settled
 --------------------------------------------------------------------------------
@@ -1104,4 +1106,5 @@ core off. Before the change of integrator1 the steps happened to pass that edge.
 
 *Fix.* The deck caps the step at 20 ns, as the other short decks do. The run at ff_hot then finished
 with 35.9, 50.6 and 48.5 nA in the vddd-absent, present and fallen windows (50.6 nA before the
-change).
+change), and in the clean-clone CI run of a45288f, with the 4 pF offset store, powerdown_current
+read 50.6 nA.

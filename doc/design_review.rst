@@ -84,9 +84,10 @@ that it has not been run yet.
      - ``logic_bench`` row (rtl bench: ready held low gives a fault and no done, ready late by 40 and
        60 cycles converts from ready); ramp bench (``bench/conversion_ramp.sp``, vdda ramped over
        100 µs with start high from t = 0, the host asking again after the fault), rows
-       ``ramp_done_before_ready`` (met) and ``ramp_first_code`` (met, 0.179 %, once integrator1
-       holds vcm through each integrate phase: the first conversion starts while vdda and vcm still
-       ramp, and the moving vcm had put 4.1 mV into v1 each cycle, 0.655 % before);
+       ``ramp_done_before_ready`` (met) and ``ramp_first_code`` (met, 0.145 %, once integrator1
+       holds vcm through each integrate phase and its offset store is 4 pF: the first conversion
+       starts while vdda and vcm still ramp, and the moving vcm had put 4.1 mV into v1 each cycle,
+       0.655 % before);
        ``ready_headroom`` and ``ready_steady`` rows (startup bench, slow vdda ramp with enable high,
        every corner)
    * - R8
