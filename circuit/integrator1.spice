@@ -22,7 +22,7 @@ XDHN vcmh p1e_b vcmh vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.09p ad=0.09p ps=1
 XSRN vcmh reset vcm vss sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.72p ad=0.72p ps=5.4u pd=5.4u $ drives vcmh while run is low, as wide as the summing-node reset that it recharges after each wake-cycle dump
 XCHA vcmh vss cap_cmim w=25.75u l=25.75u
 XCHB vcmh vss cap_cmim w=25.75u l=25.75u
-* 2 pF, two units as the offset store: with it the whole error charge of integrator1 stays within
+* 2 pF, two units: with it the whole error charge of integrator1 stays within
 * 0.06 fC at tt, ss_cold and ff_hot (errcharge bench), against 0.1 fC
 
 * capacitors, plus pin towards the summing node
