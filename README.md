@@ -157,7 +157,10 @@ doubles the points, and at trtol 2 or 7, or in the source-driven deck without th
 conversions stopped at some clock edges (doc/design_log.rst). The CPU time of the same deck on this
 machine moves by about a fifth from hour to hour: the tt conversion took the same 62,523 accepted
 points and 296,797 Newton iterations in 776 CPU s in the clean-clone run of f0b1d4b (215.0 CPU
-minutes for the whole of CI) and in 969 CPU s in that of 6ccf104 an hour later (241.1 minutes).
+minutes for the whole of CI) and in 969 CPU s in that of 6ccf104 an hour later (241.1 minutes). A
+clean-clone run of 7fec8e7, which changes only comments, the README, doc/ and the pending list after
+a45288f, was green as well and took 29 minutes of wall time (1,746 s) and 184.4 minutes of CPU
+time (10,995 s user, 71 s system).
 
 Commands
 --------
