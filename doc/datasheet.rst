@@ -119,7 +119,8 @@ The logic (rtl/, module gimtherm_logic):
      - asynchronous reset, low active
    * - start
      - input
-     - starts one conversion
+     - a rising edge in Sleep starts one conversion; a rise during Wake, Convert or Done is
+       ignored
    * - continuous
      - input
      - converts back to back while high
@@ -158,7 +159,7 @@ One sample takes 135 µs at 1 MHz.
      - What happens
    * - Sleep
      - any
-     - enable and run low, clk_analog stopped, vdda current under 100 nA
+     - enable and run low, clk_analog stopped, vdda current under 100 nA with vddd up
    * - Wake
      - 6, counted once ready is high
      - enable high, run low, the integrators at vcm and the bit held at 0; clk_analog runs once
@@ -188,12 +189,19 @@ mirror and the front end their headroom (on a 100 µs ramp at 2.58 V at tt, 2.76
 2.29 V at ff_hot, startup bench, extracted core). The sequencer passes it through two synchroniser
 registers, starts clk_analog and counts Wake only from then, so run rises on the eighth rising clock
 edge after ready. If ready has not risen within 64 cycles of enable, the sequencer raises fault, gives no
-done and returns to Sleep, so a missing or ramping vdda never yields a code.
+done and returns to Sleep, so a missing vdda never yields a code. Because ready rises below 3.0 V,
+a conversion can start and give a code while a rising vdda is still below its range (ramp bench at
+tt, CI run of a45288f: D = 2944, 0.145 % from the operating point at full vdda).
 
-vddd must be up before enable rises. With vddd absent the enable and run shifters (ls_up) hold
-their outputs low, so the analog side stays off whatever the clock shifter (ls_clock) does. The
-clock shifter carries no such default, because every one of its nodes is driven while vddd is
-present.
+vddd must be up before enable rises. Keep vddd up whenever vdda is up. Without vddd, the enable
+and run shifters (ls_up) hold enable and run low, but the clock shifter (ls_clock) has no defined
+state, and at room temperature and below it and phase_gen can draw far more than the sleep current
+from vdda: in the powerdown bench's vddd-absent window (130 to 150 µs) 83 µA at tt and 57 µA at
+ss_cold, against 0.17 nA and 0.02 nA with vddd up (runs outside CI on d212d75, schematic with the
+core extracted). The clock shifter carries no default of its own, because every one of its nodes is
+driven while vddd is present. If vddd falls while enable is high, ls_up keeps enable and run at their
+last levels until leakage lifts its vddd detector. In the same runs that had not happened 20 to 40 µs
+after vddd reached 0 V: enable was still high and vdda drew 101 µA at tt and 78 µA at ss_cold.
 
 Trim and readout
 ----------------

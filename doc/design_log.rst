@@ -118,7 +118,7 @@ crossing to 140.3 °C at tt, 143.8 °C at ss_cold and 138.2 °C at ff_hot. The b
 because at 140 °C the crossing at tt had not yet been reached.
 
 The detector sink drew 1.2 µA in place of 0.8 µA
------------------------------------------------
+------------------------------------------------
 
 *Failure.* The detector sink, rebuilt from devices inside the geometry range of the hv MOS card
 (0.3 µm by 10 µm in series), drew 1.22 µA with eight devices in a test run of the start-up bench.
@@ -186,7 +186,7 @@ attempt is a phase generator whose regenerative transitions all fall within abou
 clock edge, where the step is still short, and a stronger strobe pull-down.
 
 The operating point of the conversion circuit fails over temperature and supply
-------------------------------------------------------------------------------
+-------------------------------------------------------------------------------
 
 *Failure.* The operating_point bench found no plain operating point at 5 of the 27 points of
 temperature and supply at tt, 4 at ss_cold and 1 at ff_hot (first phase generator), and 7 at tt
@@ -954,7 +954,7 @@ step trace, before any change to the circuit is made for CPU time. Until then CI
 over its budget, and the README gives the measured figure.
 
 ngspice lowers trtol to 1 in a deck with an XSPICE device, and no looser setting finishes
-----------------------------------------------------------------------------------------
+-----------------------------------------------------------------------------------------
 
 *Failure.* The entry above left open why one event-driven bridge doubled the accepted points of the
 source-driven deck. Whatever the cause, CI's CPU time stays over its 200 minutes while each
@@ -1014,8 +1014,13 @@ returns NaN on the first step after a clock edge, starting from the one-minute `
 source-driven deck. Even with the stops gone, trtol 2 moved ramp_first_code over its limit and
 trtol 7 sent the logic back in time, so a looser trtol alone would not meet the CPU budget.
 
+Later, on d212d75 (4 pF offset store, 2.4 µm reset switches, the circuit of a45288f), the ramp bench
+at tt with ``set xtrtol=2`` gave D = 2944 and 0.1446 %, the same as at trtol 1 in CI, at 53,219
+accepted points and 614 CPU s, so the ramp's first code no longer rules trtol 2 out; the stop of tt
+at shift 0 was not run again.
+
 The operating-point bench spent its time on a transient it discards
-------------------------------------------------------------------
+-------------------------------------------------------------------
 
 *Failure.* The operating_point bench took 482 CPU s at ss_cold and 355 at ff_hot against 131 at tt
 in the clean-clone CI run of 9f9433a. Each point that found no solution from zero cost about

@@ -207,6 +207,12 @@ that it has not been run yet.
      - high
      - Both reset switches four times wider.
      - ``density_crossings`` row (``make crossings``, doc/crossings.rst)
+   * - R29
+     - The datasheet promised no code from a ramping vdda, sleep current without vddd, and a
+       conversion for every start.
+     - low
+     - The datasheet states each case as run.
+     - ramp rows; powerdown bench at tt; ``logic_bench`` row (start case)
 
 The npn13G2 card covers VBE from 0.65 to 0.96 V and temperatures up to 125 °C. At 140 °C the pair runs
 near 0.48 to 0.57 V, so every figure there is extrapolated in bias and temperature. A plain offset trim

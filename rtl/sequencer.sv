@@ -38,7 +38,9 @@ module sequencer #(
     end
   end
 
-  // A rising start asks for one conversion, a high continuous for a series.
+  // A rising start asks for one conversion, a high continuous for a series. Sleep alone reads
+  // request, and start_prev follows start in every state, so a rise of start in Wake, Convert or
+  // Done is dropped.
   assign request = (start && !start_prev) || continuous;
 
   assign last_cycle = (state == CONVERT) && (cycle_count == 7'(CONVERT_CYCLES - 1));

@@ -212,7 +212,7 @@ module tb_gimtherm;
     repeat (count) @(negedge clk);
   endtask
 
-  integer code, code_first, code_previous, index, earlier, edges, preset_codes[2];
+  integer code, code_first, code_previous, index, earlier, edges, faults_before, preset_codes[2];
   real    temperatures[4];
   real    hysteresis_temperatures[5];
   logic   hysteresis_expected[5];
@@ -351,6 +351,47 @@ module tb_gimtherm;
     check(!overheat, "overheat stays with D equal to the release code");
     $display("tb_gimtherm: D = %0d set overheat at the trip code, held it between the codes %s",
              code, "and cleared it at the release code");
+
+    // start is an edge read in Sleep: rises in Wake, Convert and Done start nothing more, and a
+    // start held high gives one conversion
+    set_temperature(27.0);
+    earlier = conversions;
+    faults_before = faults_seen;
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    wait_cycles(2);
+    check(enable && !run, "not in Wake for the start case");
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    wait (run);
+    wait_cycles(50);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    wait (done);
+    @(negedge clk);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    wait_cycles(READY_TIMEOUT + CONVERT_CYCLES + 20);
+    code_first = conversions - earlier;
+    check(code_first == 1,
+          $sformatf("%0d results from one start and rises in Wake, Convert and Done", code_first));
+    check(!enable && faults_seen == faults_before, "not in Sleep without fault after the ignored rises");
+    earlier = conversions;
+    @(negedge clk);
+    start = 1'b1;
+    wait_cycles(2 * (READY_TIMEOUT + CONVERT_CYCLES));
+    code = conversions - earlier;
+    check(code == 1, $sformatf("%0d results with start held high", code));
+    start = 1'b0;
+    wait_cycles(3);
+    check(!enable, "not in Sleep after start fell");
+    $display("tb_gimtherm: %0d result from a start and its rises in Wake, Convert and Done, %0d %s",
+             code_first, code, "with start held high");
 
     check(conversions >= 20, $sformatf("only %0d conversions ran", conversions));
     $display("tb_gimtherm: conversions %0d", conversions);

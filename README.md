@@ -44,7 +44,8 @@ out. R1 is 4 rppd units (about 10.6 kΩ) and RX 12.25 units (about 32.5 kΩ), wh
 of VX and VBE at 140.3 °C at tt. phase_gen makes every phase in a few gate stages, its delays each one
 long-channel NMOS and an inverter reset by the clock, and one run sequence (store, reset, join)
 serves both integrators. The clock reaches phase_gen through its own plain shifter (ls_clock),
-while enable and run pass a shifter (ls_up) whose outputs stay low without vddd.
+while enable and run pass a shifter (ls_up) whose outputs stay low without vddd. ls_clock has no
+defined state without vddd, so vddd stays up whenever vdda is up (doc/datasheet.rst).
 
 Results
 -------
@@ -109,11 +110,14 @@ the measurement code's count of the recorded bit in each. ``make shifts`` conver
 with the clock shifted by 0, 0.25 and 0.5 ns, and every run finished with the same D at its corner
 (doc/clock_shifts.rst). The clock has its own level shifter (ls_clock) with every node driven, and
 the transient runs on KLU (doc/design_log.rst). With vdda ramped over 100 µs no result comes before
-ready, and the first code, whose conversion starts while vdda and vcm still rise, reads within
-0.2 % of the operating point at full vdda, because integrator1 holds vcm through each integrate
-phase (it read 0.655 % high before, when the moving vcm put 4.1 mV into v1 each cycle) and keeps its
-offset on 4 pF, of which the parasitic capacitance of inn takes less charge as vcm rises (0.247 %
-with 2 pF).
+ready. ready rises below 3.0 V (at 2.58 V at tt, startup bench), so the first code comes from a conversion that
+starts while vdda and vcm still rise. In the ramp bench at tt it is D = 2944, 0.1446 % from the
+operating point at full vdda (ramp_first_code above, at ngspice's trtol of 1), and a run of the
+same bench at trtol 2 outside CI, on d212d75 (the circuit of a45288f), gave the same D. It stays within the
+0.2 % because integrator1 holds vcm through each integrate phase (it read 0.655 % high before, when
+the moving vcm put 4.1 mV into v1 each cycle) and keeps its offset on 4 pF, of which the parasitic
+capacitance of inn takes less charge as vcm rises (0.247 % with 2 pF; with 2 pF and the narrower
+reset switches it read 0.179 % at trtol 1 and 0.213 % at trtol 2, doc/design_log.rst).
 signoff/pending holds the two stretch rows that are missed, the rule script that the project
 does not write, and the two CPU budgets that are missed (CI's CPU time and the points a convert
 cycle). The drawn core takes 142.3 µm by 137.9 µm (ptat_core) and 55.5 µm
