@@ -164,7 +164,10 @@ points and 296,797 Newton iterations in 776 CPU s in the clean-clone run of f0b1
 minutes for the whole of CI) and in 969 CPU s in that of 6ccf104 an hour later (241.1 minutes). A
 clean-clone run of 7fec8e7, which changes only comments, the README, doc/ and the pending list after
 a45288f, was green as well and took 29 minutes of wall time (1,746 s) and 184.4 minutes of CPU
-time (10,995 s user, 71 s system).
+time (10,995 s user, 71 s system). A clean-clone run of 4a4cf35 on 2026-12-27, which after that adds
+a case to the logic's testbench and changes comments and doc/, was green and took 35 minutes of wall
+time (2,101 s) and 222.7 minutes of CPU time (13,282 s user, 81 s system), the tt conversion 916
+CPU s at the same 62,524 accepted points.
 
 Commands
 --------
