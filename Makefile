@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all setup test pytest signoff conversion bench crossings shifts pending clean layout layout_png datasheet results rtl flow model model_sweep
+.PHONY: all setup test pytest rules signoff conversion bench crossings shifts pending clean layout layout_png datasheet results rtl flow model model_sweep
 
 all: test
 
@@ -23,11 +23,15 @@ signoff: layout
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
+# LU.b on both drawn cells, measured by the project's own script (measure/latchup.py)
+rules: layout
+	$(PYTHON) -m measure.latchup build/layout/ptat_core.gds:ptat_core build/layout/bjt_frontend.gds:bjt_frontend
+
 pending:
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 # one transistor-level conversion at 27 C, no mismatch
 conversion:

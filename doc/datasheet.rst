@@ -288,7 +288,10 @@ The PTAT core and the front end are drawn with the kit's PCells (layout/ptat_cor
 layout/bjt_frontend.py). Q1 and Q2 form one common-centroid array with Q1 in the middle and
 dummies around it, and the PMOS mirror is a common-centroid array with dummies. R1 and RX are
 interleaved rppd units with dummies at both ends, and Q3 sits among dummies. ptat_core takes
-139.6 µm by 127.8 µm and bjt_frontend 55.5 µm by 50.0 µm.
+142.3 µm by 139.7 µm and bjt_frontend 55.5 µm by 50.0 µm (``make layout``). Each NMOS row of
+ptat_core has a substrate tie at each end and one near its middle, so that every part of an N+ area
+outside a well lies within 20 µm of a tie (LU.b): measure/latchup.py, which CI runs on the drawn
+cells, gives 17.33 µm at most in ptat_core and 2.60 µm in bjt_frontend.
 
 .. figure:: ../layout/ptat_core.png
 

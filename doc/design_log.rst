@@ -1113,3 +1113,17 @@ core off. Before the change of integrator1 the steps happened to pass that edge.
 with 35.9, 50.6 and 48.5 nA in the vddd-absent, present and fallen windows (50.6 nA before the
 change), and in the clean-clone CI run of a45288f, with the 4 pF offset store, powerdown_current
 read 50.6 nA.
+
+Parts of ptat_core's NMOS rows lay more than 20 µm from a substrate tie
+-----------------------------------------------------------------------
+
+*Failure.* On the layout of b45eead, 7 parts of N+ area in ptat_core's NMOS rows lay more than
+20 µm from a substrate tie (LU.b), up to 32.89 µm (measure/latchup.py), while signoff's drc passed.
+
+*Cause.* Each NMOS row had ties only at its two ends, 56 µm apart in the first row and 66 µm
+in each row of the sink stack. The kit's KLayout deck flags an N+ area only where no part of it
+lies within 20 µm of a tie, so a long row with ties at its ends passes there.
+
+*Fix.* A third tie sits near the middle of each NMOS row, and the sink stack's two rows are each
+split at their middle node (leak3, leak9), which a Metal2 track joins. The largest distance is
+17.33 µm in ptat_core, and ``make rules`` measures it in CI.

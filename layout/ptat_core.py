@@ -99,6 +99,8 @@ mirror_b = ["vdda", "ibias_ota2", "vx", "vbe", "pg", "cas", "copy", "vx", "ibias
 # MOS rows, bottom to top
 # A row holds chains. A chain is (kind, w, l, gate net, diffusion nets left to right).
 # Its devices share diffusion, and None marks a node with no wire of its own.
+# The NMOS rows carry a substrate tie at each end and one near the middle, so that every part of
+# their N+ areas lies within 20 um of a tie (LU.b); the sink stack is split at its middle node.
 rows = [
     ("nmos", [
         ("nmosHV", "8u", "2u", "cas", ["c1", "cas"]),
@@ -112,6 +114,7 @@ rows = [
         ("nmosHV", "1u", "1u", "ready_b", ["vss", "ready"]),
         ("nmosHV", "1u", "1u", "start", ["vss", "headroom"]),
         ("nmosHV", "2u", "2u", "cas", ["sink_c", "headroom"]),
+        ("ptap", "vss"),
         ("nmosHV", "1u", "1u", "sense", ["vss", "ready_stack"]),
         ("nmosHV", "1u", "1u", "headroom", ["ready_stack", "ready_b"]),
         ("nmosHV", "1u", "1u", "enable", ["vss", "inject"]),
@@ -120,12 +123,16 @@ rows = [
     ]),
     ("nmos", [
         ("ptap", "vss"),
-        ("nmosHV", "0.3u", "10u", "vdda", ["leak0", None, None, None, None, None, "leak6"]),
+        ("nmosHV", "0.3u", "10u", "vdda", ["leak0", None, None, "leak3"]),
+        ("ptap", "vss"),
+        ("nmosHV", "0.3u", "10u", "vdda", ["leak3", None, None, "leak6"]),
         ("ptap", "vss"),
     ]),
     ("nmos", [
         ("ptap", "vss"),
-        ("nmosHV", "0.3u", "10u", "vdda", ["leak6", None, None, None, None, None, "vss"]),
+        ("nmosHV", "0.3u", "10u", "vdda", ["leak6", None, None, "leak9"]),
+        ("ptap", "vss"),
+        ("nmosHV", "0.3u", "10u", "vdda", ["leak9", None, None, "vss"]),
         ("ptap", "vss"),
     ]),
     ("pmos", mirror_row(mirror_a)),

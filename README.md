@@ -16,7 +16,9 @@ and sleeps with every branch off.
 
 The whole analog circuit is at transistor level. The PTAT core and the bipolar front end are drawn
 (layout/, klayout.db scripts that place the kit's PCells), DRC-clean and LVS-matched, and every bench
-of ``signoff/gimtherm.toml`` simulates them from their extracted netlists; the other blocks are
+of ``signoff/gimtherm.toml`` simulates them from their extracted netlists. The project's own script
+measure/latchup.py measures in CI that every part of their N+ areas outside a well lies within 20 µm
+of a substrate tie (LU.b), which the kit's deck checks only per N+ area. The other blocks are
 simulated from their schematics. The sequencer and decimator (rtl/, SystemVerilog) run inside the
 conversion transient through ngspice's d_cosim and Icarus, joined to the analog macro by sg13g2
 stdcell drivers and the level shifters, so D comes from the decimator itself; the measurement code
@@ -118,9 +120,9 @@ same bench at trtol 2 outside CI, on d212d75 (the circuit of a45288f), gave the 
 the moving vcm put 4.1 mV into v1 each cycle) and keeps its offset on 4 pF, of which the parasitic
 capacitance of inn takes less charge as vcm rises (0.247 % with 2 pF; with 2 pF and the narrower
 reset switches it read 0.179 % at trtol 1 and 0.213 % at trtol 2, doc/design_log.rst).
-signoff/pending holds the two stretch rows that are missed, the rule script that the project
-does not write, and the two CPU budgets that are missed (CI's CPU time and the points a convert
-cycle). The drawn core takes 142.3 µm by 137.9 µm (ptat_core) and 55.5 µm
+signoff/pending holds the two stretch rows that are missed, the wide-metal spacing rules that no
+script of the project's own measures yet, and the two CPU budgets that are missed (CI's CPU time and the points a convert
+cycle). The drawn core takes 142.3 µm by 139.7 µm (ptat_core) and 55.5 µm
 by 50.0 µm (bjt_frontend).
 
 ``make crossings`` runs, outside CI, each block's shortest bench at the crossings of the ranges that
@@ -180,7 +182,8 @@ of the specification; only its last line ``SIGNOFF PASS`` is signed off. Today
 
 | Command | What it does |
 |---|---|
-| ``make test`` | pytest, the layout, ``signoff run`` on each configuration in ``signoff/``, then the pending list (``.ci/run`` calls this) |
+| ``make test`` | pytest, the layout and its LU.b measurement, ``signoff run`` on each configuration in ``signoff/``, then the pending list (``.ci/run`` calls this) |
+| ``make rules`` | measure/latchup.py on both drawn cells: the largest distance from any part of an N+ area outside a well to a substrate tie, against LU.b's 20 µm |
 | ``make conversion`` | one transistor-level conversion at tt (3.3 V, 27 °C, no mismatch) with the logic in the loop, printing VX, VBE, the ratio, D from the decimator and from the recorded bit, mu and the density error |
 | ``make model CORNER=tt`` | the model bench at one corner: block coefficients, the trimmed error from -20 to 140 °C and the agreement with one transistor conversion at 27 °C |
 | ``make model_sweep`` | the model swept over integrator2's input offset, into model/offset_sweep_tt.txt |
@@ -215,7 +218,8 @@ Layout of the project
 - layout/: klayout.db scripts of the drawn core and their PNGs
 - bench/: ngspice decks and command benches, one for each transistor row and for the project's own
   rows, the logic's testbenches (bench/rtl/) and the d_cosim wrapper of the logic
-- measure/: Python measurement package (bit capture, counter cascade, density error, currents)
+- measure/: Python measurement package (bit capture, counter cascade, density error, currents,
+  distance of N+ areas to substrate ties)
 - model/: the real-number model of the modulator, its readout and the generator of the readout cubic
 - rtl/: the sequencer, decimator and clock gate in SystemVerilog
 - flow/: the OpenROAD flow script and its configuration
